@@ -1,0 +1,1 @@
+"""Measurements on ngspice transients of the frecon mesh."""
