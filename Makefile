@@ -7,9 +7,16 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl test reading signoff clean
+.PHONY: all setup netlists rtl test reading signoff clean
 
 all: netlists rtl
+
+# Install the Python packages and look for the tools
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in xschem ngspice iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing PDK: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 
 netlists: $(NETLISTS)
 
@@ -26,10 +33,10 @@ build/sim/ctrl.vvp: rtl/frecon_ctrl.sv sim/ctrl_cosim.v
 	@mkdir -p build/sim
 	iverilog -g2012 -o $@ $^
 
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
-reading: all
+reading: setup all
 	signoff sim signoff/frecon.toml reading_m3 --corner tt
 
 signoff: all

@@ -88,6 +88,16 @@ def step_errors(lags):
     return max(abs(step - 360.0 / TAPS) for step in steps), order, steps
 
 
+def order_error(lags, order=None):
+    """Worst |step - 30 deg| along order (default: the wanted order), each step taken as 0 to 360 deg.
+
+    A tap out of its place gives a step near 330 deg, so a wrong winding reads as a large error."""
+    order = order or wanted_order()
+    rel = relative(lags)
+    steps = [(rel[order[(n + 1) % TAPS]] - rel[order[n]]) % 360.0 for n in range(TAPS)]
+    return max(abs(step - 360.0 / TAPS) for step in steps)
+
+
 def wound(lags, tolerance=15.0):
     """Whether the taps show the wanted winding: lag 210 deg a stage, each within tolerance."""
     rel = relative(lags)
@@ -121,3 +131,13 @@ def settle_time(time, nodes, level, swing, start, tolerance=0.02):
         if edges[-1] - latest < 3 * common:
             return math.nan
     return latest - start
+
+
+def tap_lags(time, taps, level, start, stop, kind="fundamental"):
+    """Lags of every tap over the whole periods of the first tap in [start, stop], by fundamental or rising edge."""
+    first, last, freq = whole_periods(time, taps[0], level, start, stop)
+    if kind == "fundamental":
+        return [fundamental_lag(time, tap, freq, first, last) for tap in taps]
+    if kind == "rise":
+        return [edge_lag(time, tap, level, freq, first, last) for tap in taps]
+    raise ValueError(f"kind is fundamental or rise, not {kind}")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import mesh, reading
+from meas import mesh, reading, supply
 from meas.wave import WaveError, read_wrdata, signal
 
 CASES = Path(__file__).parent / "cases"
@@ -55,6 +55,13 @@ def test_reverse_winding_is_refused():
     assert worst < 0.05
     assert order != mesh.wanted_order()
     assert not mesh.wound(lags)
+    assert mesh.order_error(lags) > 250
+
+
+@pytest.mark.parametrize("name", ["taps_wound.dat", "taps_skew_first.dat", "taps_skew_last.dat"])
+def test_order_error_matches_sorted_error_when_wound(name):
+    _, lags = lags_of(name)
+    assert mesh.order_error(lags) == pytest.approx(mesh.step_errors(lags)[0], abs=1e-9)
 
 
 @pytest.mark.parametrize("name", ["taps_skew_first.dat", "taps_skew_last.dat"])
@@ -111,3 +118,23 @@ def test_static_node_has_no_frequency():
     time = np.linspace(0, 10e-9, 1000)
     with pytest.raises(WaveError):
         mesh.frequency(time, np.full_like(time, 0.6), 0.6, 0, 10e-9)
+
+
+def test_tap_lags_by_kind():
+    time, vectors = read_wrdata(CASES / "taps_threshold.dat")
+    taps = [signal(vectors, f"t{k}") for k in range(12)]
+    rising = mesh.tap_lags(time, taps, 0.6, 0.5e-9, time[-1], "rise")
+    fundamental = mesh.tap_lags(time, taps, 0.6, 0.5e-9, time[-1])
+    assert mesh.relative(rising)[7] - mesh.relative(fundamental)[7] == pytest.approx(2.1, abs=0.05)
+    with pytest.raises(ValueError):
+        mesh.tap_lags(time, taps, 0.6, 0.5e-9, time[-1], "fall")
+
+
+def test_mean_draw_of_a_load_is_positive():
+    time = np.linspace(0, 10e-9, 10001)
+    # A load of 1 mA mean with a 2 mA ripple at 1 GHz, seen as a source current into the positive node
+    current = -(1e-3 + 2e-3 * np.sin(2 * math.pi * 1e9 * time))
+    assert supply.mean_draw(time, current, 2e-9, 7e-9) == pytest.approx(1e-3, rel=1e-3)
+    assert supply.mean_draw(time, -current, 2e-9, 7e-9) == pytest.approx(-1e-3, rel=1e-3)
+    with pytest.raises(WaveError):
+        supply.mean_draw(time, current, 5e-9, 5e-9)

@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+"""Tap phase step error in each mode"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import mesh
+from meas.wave import read_wrdata, signal
+
+SETTLE = 8e-9
+M5_AT = 20e-9
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    time, vectors = read_wrdata(folder / "phase.dat")
+    taps = [signal(vectors, f"t{k}") for k in range(mesh.TAPS)]
+    for mode, start, stop in (("m3", SETTLE, M5_AT), ("m5", M5_AT + SETTLE, time[-1])):
+        print(f"phase: mode {mode}, whole periods from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+        fundamental = mesh.tap_lags(time, taps, vdd / 2, start, stop, "fundamental")
+        rising = mesh.tap_lags(time, taps, vdd / 2, start, stop, "rise")
+        error_fundamental = mesh.order_error(fundamental)
+        error_rising = mesh.order_error(rising)
+        print(f"fund_err_{mode}_deg = {error_fundamental:.4f}")
+        print(f"rise_err_{mode}_deg = {error_rising:.4f}")
+        print(f"step_err_{mode}_deg = {max(error_fundamental, error_rising):.4f}")
+
+
+if __name__ == "__main__":
+    main()

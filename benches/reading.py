@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""One reading of the whole macro against the mesh transient"""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import simulate
+from meas import mesh, reading
+from meas.wave import read_wrdata, signal
+
+CLK_PERIOD = 10e-9
+CLK_DELAY = 2e-9
+EN_AT = 1e-9
+RESET_AT = 5e-9
+START_AT = 7e-9
+# start is seen after two synchronizing edges, then the controller waits for en and settles for two
+# cycles, so the window opens at clk edge 6 (counting from 0) and closes 20 edges later.
+EDGE_A = 6
+WINDOW_EDGES = 20
+STOP = CLK_DELAY + (EDGE_A + WINDOW_EDGES + 2) * CLK_PERIOD + 3e-9
+# The window opens this long before a q edge, the hardest case for the coarse count.
+LEAD = 0.1e-9
+LEAD_MAX = 0.2e-9
+
+SOURCES = """
+vdd vdd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} {clk_delay} 50p 50p {clk_high} {clk_period})
+rclk clk_src clk 50
+ven en_src 0 pwl(0 0 {en_at} 0 {en_edge} {vdd})
+ren en_src en 200
+"""
+
+PRE = """
+.include "{root}/benches/fixture.spice"
+{sources}
+vmode mode_src 0 dc {mode_level}
+rmode mode_src mode_in 200
+xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 analog_fixture
+.tran 10p {stop}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata pre.dat v(t0) v(s1)
+.endc
+"""
+
+MAIN = """
+{frecon}
+{sources}
+vrst rst_src 0 pwl(0 0 {reset_at} 0 {reset_edge} {vdd})
+rrst rst_src rst_n 200
+vstart start_src 0 pwl(0 0 {start_at} 0 {start_edge} {vdd})
+rstart start_src start 200
+vreq req_src 0 dc {mode_level}
+rreq req_src mode_req 200
+vtest test_en 0 dc 0
+vscan_en scan_en 0 dc 0
+vscan_in scan_in 0 dc 0
+xdut clk rst_n en start mode_req test_en scan_en scan_in
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 done err tout scan_out vdd 0 frecon
+.tran 10p {stop}
+.control
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+run
+wrdata main.dat v(xdut.t0) v(xdut.s1) v(xdut.window) v(clk) v(done) v(err) {bits}
+.endc
+"""
+
+
+def sources(vdd, shift):
+    return SOURCES.format(vdd=vdd, clk_delay=CLK_DELAY + shift, clk_high=CLK_PERIOD / 2 - 50e-12, clk_period=CLK_PERIOD,
+                          en_at=EN_AT, en_edge=EN_AT + 50e-12)
+
+
+def pre_run(where, mode_level, stop):
+    """Times of the q edges (s1 rising) from a run of the analog blocks alone."""
+    vdd = where["vdd"]
+    body = PRE.format(root=simulate.ROOT, sources=sources(vdd, 0.0), mode_level=mode_level, stop=stop)
+    simulate.run(simulate.deck(where, "pre", body))
+    time, vectors = read_wrdata(where["dir"] / "pre.dat")
+    return mesh.crossings(time, signal(vectors, "s1"), vdd / 2, "rise")
+
+
+def clock_shift(q_edges, t_a):
+    """Delay of clk that opens the window LEAD before the first q edge after t_a."""
+    later = q_edges[q_edges > t_a + LEAD]
+    if len(later) == 0:
+        raise simulate.SimulationError("no q edge after the window opens in the first run")
+    return later[0] - LEAD - t_a
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("m3", "m5"))
+    mode = parser.parse_args().mode
+    where = simulate.corner()
+    vdd = where["vdd"]
+    mode_level = vdd if mode == "m5" else 0.0
+    t_a = CLK_DELAY + EDGE_A * CLK_PERIOD
+
+    # Time the q edges and set the clock phase
+    print(f"reading {mode}: first run, analog blocks alone to {(t_a + 5e-9) * 1e9:.0f} ns")
+    shift = clock_shift(pre_run(where, mode_level, t_a + 5e-9), t_a)
+    print(f"reading {mode}: clk delayed by {shift * 1e9:.4f} ns")
+
+    # Run the whole macro
+    body = MAIN.format(frecon=simulate.with_cosim(where, "spice/frecon.spice"), sources=sources(vdd, shift), vdd=vdd, reset_at=RESET_AT,
+                       reset_edge=RESET_AT + 50e-12, start_at=START_AT, start_edge=START_AT + 50e-12,
+                       mode_level=mode_level, stop=STOP + shift, bits=" ".join(f"v(p{n})" for n in range(16)))
+    print(f"reading {mode}: whole macro with the controller to {(STOP + shift) * 1e9:.0f} ns")
+    simulate.run(simulate.deck(where, "main", body), minutes=40)
+    time, vectors = read_wrdata(where["dir"] / "main.dat")
+
+    # Find the window's clock edges
+    clk_edges = mesh.crossings(time, signal(vectors, "clk"), vdd / 2, "rise")
+    window = signal(vectors, "xdut.window")
+    opened = mesh.crossings(time, window, vdd / 2, "rise")
+    closed = mesh.crossings(time, window, vdd / 2, "fall")
+    if len(opened) != 1 or len(closed) != 1:
+        raise simulate.SimulationError(f"the window opened {len(opened)} and closed {len(closed)} times")
+    start = clk_edges[clk_edges < opened[0]][-1]
+    stop = clk_edges[clk_edges < closed[0]][-1]
+    if abs(start - (t_a + shift)) > 1e-9 or abs(stop - start - WINDOW_EDGES * CLK_PERIOD) > 1e-9:
+        raise simulate.SimulationError(f"the window ran from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
+                                       f"not from clk edge {EDGE_A} for {WINDOW_EDGES} periods")
+    q_edges = mesh.crossings(time, signal(vectors, "xdut.s1"), vdd / 2, "rise", start)
+    lead = q_edges[0] - start
+    print(f"reading {mode}: window {start * 1e9:.3f} to {stop * 1e9:.3f} ns, next q edge {lead * 1e12:.1f} ps after it opens")
+    if where["process"] == "tt" and not 0 < lead <= LEAD_MAX:
+        raise simulate.SimulationError(f"the window opened {lead * 1e12:.1f} ps before a q edge, not within {LEAD_MAX * 1e12:.0f} ps")
+
+    # Compare the reported frequency with the transient
+    end = time > stop + 2 * CLK_PERIOD
+    done = signal(vectors, "done")[end]
+    error = signal(vectors, "err")[end]
+    if done.min() < 0.9 * vdd or error.max() > 0.1 * vdd:
+        raise simulate.SimulationError("the reading did not end with done high and err low")
+    periods = reading.word([signal(vectors, f"p{n}")[-1] for n in range(16)], vdd / 2)
+    reported = reading.reported_frequency(periods, WINDOW_EDGES * CLK_PERIOD)
+    measured = mesh.frequency(time, signal(vectors, "xdut.t0"), vdd / 2, start, stop)
+    print(f"reading {mode}: periods_x12 {periods}, reported {reported / 1e9:.5f} GHz, transient {measured / 1e9:.5f} GHz")
+    print(f"q_lead_ps = {lead * 1e12:.2f}")
+    print(f"periods_x12 = {periods}")
+    print(f"f_reported_ghz = {reported / 1e9:.6f}")
+    print(f"f_transient_ghz = {measured / 1e9:.6f}")
+    print(f"err_pct = {reading.error_pct(reported, measured):.5f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Mesh start-up from enable, random states and named states"""
+
+import math
+import random
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import simulate
+from meas import mesh
+from meas.wave import read_wrdata, signal
+
+SEEDS = range(1, 21)
+EN_AT = 0.5e-9
+STOP_ENABLE = 16e-9
+STOP_STATE = 14e-9
+SWING = 0.75
+MESH = "xfix.xdut.xcore.xmesh"
+VDDM = "xfix.xdut.vddm"
+OUTER = [f"n{k}" for k in range(12)]
+INNER = ["p1", "p2", "l3", "l5"]
+TAPS = [f"t{k}" for k in range(12)]
+
+FIXTURE = """
+.include "{root}/benches/fixture.spice"
+vdd vdd 0 {vdd}
+ven en_src 0 {en}
+ren en_src en 200
+vmode mode_src 0 {mode}
+rmode mode_src mode_in 200
+vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+rclk clk_src clk 50
+xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 analog_fixture
+{ic}
+.tran 10p {stop}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat {vectors}
+.endc
+"""
+
+
+def named_states(vdd):
+    """Initial node voltages of the three states that a poorly ratioed mesh can hold."""
+    three_phase = {f"n{k}": vdd / 2 * (1 + math.sin(math.radians(-240 * k))) for k in range(12)}
+    mid_rail = {f"n{k}": (vdd, 0.0, vdd / 2)[k % 3] for k in range(12)}
+    latch = {f"n{k}": vdd if k % 2 == 0 else 0.0 for k in range(12)}
+    return {"three_phase": three_phase, "mid_rail": mid_rail, "latch": latch}
+
+
+def random_state(seed, vdd):
+    draw = random.Random(seed)
+    return {node: round(draw.uniform(0, vdd), 4) for node in OUTER + INNER}
+
+
+def ic_lines(state, vdd):
+    lines = [f".ic v({VDDM})={vdd}"]
+    lines += [f".ic v({MESH}.{node})={volts}" for node, volts in state.items()]
+    return "\n".join(lines)
+
+
+def one_start(where, name, mode, state):
+    vdd = where["vdd"]
+    level = f"{vdd}" if mode == "m5" else "0"
+    if state is None:
+        en, ic, stop, start = f"pwl(0 0 {EN_AT} 0 {EN_AT + 50e-12} {vdd})", "", STOP_ENABLE, EN_AT
+    else:
+        en, ic, stop, start = f"dc {vdd}", ic_lines(state, vdd), STOP_STATE, 0.0
+    probes = [f"v({MESH}.{node})" for node in OUTER + INNER] + [f"v({tap})" for tap in TAPS] + [f"v({VDDM})"]
+    body = FIXTURE.format(root=simulate.ROOT, vdd=vdd, en=en, mode=f"dc {level}", ic=ic, stop=stop, name=name,
+                          vectors=" ".join(probes))
+    simulate.run(simulate.deck(where, name, body))
+    time, vectors = read_wrdata(where["dir"] / f"{name}.dat")
+    nodes = [signal(vectors, f"{MESH}.{node}") for node in OUTER + INNER] + [signal(vectors, tap) for tap in TAPS]
+    settle = mesh.settle_time(time, nodes, vdd / 2, SWING * vdd, start)
+    taps = nodes[-12:]
+    try:
+        first, last, freq = mesh.whole_periods(time, taps[0], vdd / 2, time[-1] - 3e-9, time[-1])
+        lags = [mesh.fundamental_lag(time, tap, freq, first, last) for tap in taps]
+        is_wound = mesh.wound(lags)
+    except ValueError:
+        is_wound = False
+    drop = vdd - float(signal(vectors, VDDM)[time > time[-1] - 3e-9].mean())
+    good = is_wound and not math.isnan(settle)
+    print(f"startup: {name}: settle {settle * 1e9:.2f} ns, wound {is_wound}, header drop {drop * 1e3:.1f} mV")
+    return (settle if good else math.nan), drop
+
+
+def main():
+    where = simulate.corner()
+    vdd = where["vdd"]
+    worst, named_worst, named_bad, drops = 0.0, 0.0, 0, []
+    for mode in ("m3", "m5"):
+        settle, drop = one_start(where, f"enable_{mode}", mode, None)
+        drops.append(drop)
+        worst = max(worst, settle) if not math.isnan(worst) else worst
+        worst = math.nan if math.isnan(settle) else worst
+        for seed in SEEDS:
+            settle, _ = one_start(where, f"random{seed}_{mode}", mode, random_state(seed, vdd))
+            worst = math.nan if math.isnan(settle) or math.isnan(worst) else max(worst, settle)
+        for name, state in named_states(vdd).items():
+            settle, _ = one_start(where, f"{name}_{mode}", mode, state)
+            named_bad += math.isnan(settle)
+            named_worst = math.nan if math.isnan(settle) or math.isnan(named_worst) else max(named_worst, settle)
+    print(f"settle_ns = {worst * 1e9:.4f}")
+    print(f"named_unsettled = {named_bad}")
+    print(f"named_settle_ns = {named_worst * 1e9:.4f}")
+    print(f"header_drop_mv = {max(drops) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They
+worked concrete cases through it and reported only faults they could show. A
+second reading of the plan added cases R1 to R3. The table keeps each failing
+case, its severity, the fix and the test or run that covers it. Where the part
+that a case concerns is not built yet, the row says so and ``signoff/pending``
+lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The coarse count was gated by a window flip-flop one clock-to-output delay
+       after the taps were captured. A window opening 0.10 ns before a q edge
+       at 1.40 GHz loses 4 periods (1.43% at typical).
+     - serious
+     - The counter R runs free on q and its copy F is taken on the falling edge
+       of q. Both are captured on the same clk edge as the taps.
+     - Controller testbench (``sim/tb_frecon_ctrl.sv``, run by
+       ``tests/test_ctrl.py``), which steps the window across one q period.
+       Bench ``reading_m3`` opens the window 0.1 ns before a q edge and prints
+       the lead it got.
+   * - 2
+     - The header gate was driven from en through a buffer, so the header was
+       off with en high and the mesh never started.
+     - serious
+     - A kit inverter drives the header gate from en.
+     - Bench ``startup`` from enable, which prints the header drop.
+   * - 3
+     - With equal ring and chord strengths, a static state with mid-rail nodes
+       caught 10% of random starts. Ratios of 1.3 to 1.6 let a three-phase
+       oscillation catch some starts, which frequency and swing alone pass.
+     - serious
+     - Ring to chord ratio near 2, set on transistors. The start-up bench checks
+       the winding after every start and starts both modes from the three named
+       states.
+     - Bench ``startup`` (``settle_ns``, and ``named_unsettled`` for the named
+       states).
+   * - 4
+     - A deck with XSPICE devices runs with trtol forced to 1, and the whole
+       sign-off run came to about 500 CPU minutes.
+     - serious
+     - CPU budget for each bench. Only the reading benches co-simulate, with
+       ``set xtrtol=7``.
+     - First transistor run of each bench timed, and xtrtol checked against
+       trtol 1, in ``doc/design_notes.md``.
+   * - 5
+     - The phase budget missed 4 deg at ss_cold, where the gate overdrive is
+       lowest and the tap buffers' mismatch was in no budget line.
+     - serious
+     - Mismatch share budgeted at ss_cold with the tap buffers. Mode loop and
+       tap skew get 1.0 deg at the worst corner.
+     - Rows ``phase_m3`` and ``phase_m5``, 12 seeds at every corner.
+   * - 6
+     - The node load that matching needs took the current over 2 mA at
+       1.4 to 1.6 GHz.
+     - serious
+     - Typical band moved down to 1.0 to 1.2 GHz.
+     - Row ``supply_current``, whose bench prints each block's share.
+   * - 7
+     - At 53% duty seven taps are high for a third of the captures, so a
+       decoder built for six ones treats them as bubbles.
+     - moderate
+     - Fine phase from the 0 to 1 front in the sorted order. Five to seven
+       ones are normal.
+     - Controller testbench at 47% and 53% duty.
+   * - 8
+     - A change of en, test_en or mode_req inside a reading went unseen and
+       gave a wrong result with done.
+     - moderate
+     - en is synchronized, the mode is held, and a change ends the reading
+       with done and err.
+     - Controller testbench, err cases.
+   * - 9
+     - A 25 mV header drop moves the frequency by 3.5 to 4%, beyond the
+       model's 2%.
+     - moderate
+     - Header drop budgeted at 10 mV. The model is fitted to header and core
+       together.
+     - Bench ``startup`` prints the drop. The model rows wait for the model
+       (pending).
+   * - 10
+     - The prescaler state changes at a fine position of 6.6 to 7.5 twelfths,
+       so a capture with r of 7 can be one period off.
+     - serious
+     - A copy s_half is taken on the falling edge of t6, and the controller
+       reads whichever copy is steady at the captured r.
+     - Controller testbench and the reading benches.
+   * - 11
+     - Two free counters on the two edges of q have no fixed offset, so the
+       two window edges selected different counters and every reading was
+       48 twelfths off.
+     - serious
+     - F is a copy of R taken on the falling edge of q.
+     - Controller testbench from several prescaler start states.
+   * - 12
+     - With the counter chosen by r, the switch lands on a q edge that moves
+       with the corner, and a counter was read 0.04 ns before it settled.
+     - serious
+     - The counter is chosen by the prescaler state alone. Each counter must
+       settle within 1.25 mesh periods of its q edge.
+     - Controller testbench with the kit's clock-to-output delays. The flow's
+       timing of the q domain waits for the flow (pending).
+   * - 13
+     - Reading s for r of 0 to 5 left 21 ps of margin at 2.4 GHz.
+     - serious
+     - s is read for r from 10 through 11 to 3, one less for 10 and 11, and
+       s_half for r from 4 to 9.
+     - Controller testbench at 0.6 and 2.4 GHz and 47 to 53% duty.
+   * - 14
+     - The s_half flip-flops loaded t6 alone, making it 4 to 8 ps late.
+     - moderate
+     - Each dummy copies the whole clock input of the prescaler.
+     - Rows ``phase_m3`` and ``phase_m5``.
+   * - 15
+     - The current budget held only at the bottom of the typical band.
+     - moderate
+     - Typical band 1.0 to 1.2 GHz, current budgeted at its top.
+     - Row ``supply_current``.
+   * - R1
+     - With q taken from s, R steps at k = 3 and r = 6, yet step 7 read R
+       through the whole of k = 3, so a window closing late in k = 3 came out
+       4 periods high.
+     - serious
+     - See the controller's counter selection.
+     - Controller testbench, which steps both window edges across one q
+       period.
+   * - R2
+     - The phase of the fundamental hides threshold mismatch that moves rising
+       edges in opposite directions, which the capture sees.
+     - serious
+     - The phase bench reports the worse of the fundamental and the rising
+       mid-supply crossings.
+     - ``tests/test_meas.py`` (a threshold skew of 2.1 deg that only the
+       rising edges show) and the phase rows.
+   * - R3
+     - Crossed or dead mode selection passes every row, because both modes
+       still run with 12 phases and the model is fitted to the same circuit.
+     - serious
+     - See ``signoff/pending``.
+     - See ``signoff/pending``.

@@ -1,0 +1,17 @@
+"""Supply current"""
+
+import numpy as np
+
+from .wave import WaveError
+
+
+def mean_draw(time, source_current, first, last):
+    """Mean current that a load draws from a voltage source over [first, last].
+
+    ngspice gives a source's current into its positive node, so a load draws a negative one."""
+    if last <= first:
+        raise WaveError("the span to average over is empty")
+    inside = (time > first) & (time < last)
+    t = np.concatenate(([first], time[inside], [last]))
+    i = np.interp(t, time, source_current)
+    return -float(np.trapezoid(i, t)) / (last - first)

@@ -1,0 +1,79 @@
+* con_mesh: oscillator mesh with mode loop
+
+* Wire loads come from a ring floorplan with the 12 node sites 10 um apart (about
+* 38 um across) and 0.2 fF/um of Metal2 with its neighbours. A node net runs one
+* site to the next ring inverter, plus a 33 um chord to the chord inverter four
+* sites back, plus 2 um of local wiring: 45 um, 9 fF.
+
+.subckt con_mesh n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 mode mode_b VDDM VSS
+
+* ring, n(k-1) drives n(k)
+xr0 n11 n0 VDDM VSS con_inv_ring
+xr1 n0 n1 VDDM VSS con_inv_ring
+xr2 n1 n2 VDDM VSS con_inv_ring
+xr3 n2 n3 VDDM VSS con_inv_ring
+xr4 n3 n4 VDDM VSS con_inv_ring
+xr5 n4 n5 VDDM VSS con_inv_ring
+xr6 n5 n6 VDDM VSS con_inv_ring
+xr7 n6 n7 VDDM VSS con_inv_ring
+xr8 n7 n8 VDDM VSS con_inv_ring
+xr9 n8 n9 VDDM VSS con_inv_ring
+xr10 n9 n10 VDDM VSS con_inv_ring
+xr11 n10 n11 VDDM VSS con_inv_ring
+
+* chords, n(k+4) drives n(k)
+xc0 n4 n0 VDDM VSS con_inv_chord
+xc1 n5 n1 VDDM VSS con_inv_chord
+xc2 n6 n2 VDDM VSS con_inv_chord
+xc3 n7 n3 VDDM VSS con_inv_chord
+xc4 n8 n4 VDDM VSS con_inv_chord
+xc5 n9 n5 VDDM VSS con_inv_chord
+xc6 n10 n6 VDDM VSS con_inv_chord
+xc7 n11 n7 VDDM VSS con_inv_chord
+xc8 n0 n8 VDDM VSS con_inv_chord
+xc9 n1 n9 VDDM VSS con_inv_chord
+xc10 n2 n10 VDDM VSS con_inv_chord
+xc11 n3 n11 VDDM VSS con_inv_chord
+
+* mode loop on the chord triangle n0, n8, n4
+x1 n0 n8 VDDM VSS con_inv_loop
+x3 n4 n0 VDDM VSS con_inv_loop
+
+* m3: x2 closes the loop of three through s1 (mode low)
+x2 n8 l3 VDDM VSS con_inv_loop
+xs1 l3 n4 mode_b mode VDDM VSS con_tg
+
+* m5: x4, x5, x6 close the loop of five through s2 (mode high)
+x4 n8 p1 VDDM VSS con_inv_loop
+x5 p1 p2 VDDM VSS con_inv_loop
+x6 p2 l5 VDDM VSS con_inv_loop
+xs2 l5 n4 mode mode_b VDDM VSS con_tg
+
+* outer node wire loads
+xw0 n0 VSS cparasitic c=9f
+xw1 n1 VSS cparasitic c=9f
+xw2 n2 VSS cparasitic c=9f
+xw3 n3 VSS cparasitic c=9f
+* n4 also carries both TGs and, through the closed one, l3 or l5. Its wire load
+* is 2 fF under the others to keep its phase in line, and the drawn node must
+* keep that balance.
+xw4 n4 VSS cparasitic c=7f
+xw5 n5 VSS cparasitic c=9f
+xw6 n6 VSS cparasitic c=9f
+xw7 n7 VSS cparasitic c=9f
+xw8 n8 VSS cparasitic c=9f
+xw9 n9 VSS cparasitic c=9f
+xw10 n10 VSS cparasitic c=9f
+xw11 n11 VSS cparasitic c=9f
+
+* mode loop nets, 2.5 um each
+xwl3 l3 VSS cparasitic c=0.5f
+xwl5 l5 VSS cparasitic c=0.5f
+xwp1 p1 VSS cparasitic c=0.5f
+xwp2 p2 VSS cparasitic c=0.5f
+
+* mode lines, 20 um to the TGs
+xwmode mode VSS cparasitic c=4f
+xwmode_b mode_b VSS cparasitic c=4f
+
+.ends con_mesh
