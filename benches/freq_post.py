@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Mesh frequency in each mode"""
+"""Mesh frequency in each mode, and which mode gate carries the loop"""
 
 import os
 import sys
@@ -7,12 +7,20 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas import mesh
+from meas import mesh, supply
 from meas.wave import read_wrdata, signal
 
 # Settling allowance after enable and after the mode change
 SETTLE = 8e-9
 M5_AT = 20e-9
+GATES = {"s1": "xs1", "s2": "xs2"}
+
+
+def gate_current(time, vectors, gate, first, last):
+    """RMS channel current of a mode gate, its NMOS and PMOS added."""
+    path = f"@n.xfix.xdut.xcore.xmesh.{GATES[gate]}"
+    return sum(supply.rms(time, vectors[f"{path}.{device}[ids]"], first, last)
+               for device in ("xm1.nsg13_lv_nmos", "xm2.nsg13_lv_pmos"))
 
 
 def main():
@@ -21,11 +29,16 @@ def main():
     time, vectors = read_wrdata(folder / "freq.dat")
     tap = signal(vectors, "t0")
     print("freq: measuring t0 in each mode")
-    f_m3 = mesh.frequency(time, tap, vdd / 2, SETTLE, M5_AT)
-    f_m5 = mesh.frequency(time, tap, vdd / 2, M5_AT + SETTLE, time[-1])
-    print(f"f_m3_ghz = {f_m3 / 1e9:.5f}")
-    print(f"f_m5_ghz = {f_m5 / 1e9:.5f}")
-    print(f"split_pct = {(f_m3 - f_m5) / f_m5 * 100:.4f}")
+    results = {}
+    for mode, start, stop, selected, other in (("m3", SETTLE, M5_AT, "s1", "s2"), ("m5", M5_AT + SETTLE, time[-1], "s2", "s1")):
+        first, last, freq = mesh.whole_periods(time, tap, vdd / 2, start, stop)
+        on = gate_current(time, vectors, selected, first, last)
+        off = gate_current(time, vectors, other, first, last)
+        print(f"freq: {mode}: {freq / 1e9:.5f} GHz, {selected} carries {on * 1e6:.3f} uA rms, {other} {off * 1e6:.5f} uA rms")
+        results[mode] = freq
+        print(f"f_{mode}_ghz = {freq / 1e9:.5f}")
+        print(f"gate_ratio_{mode} = {on / off:.4g}")
+    print(f"split_pct = {(results['m3'] - results['m5']) / results['m5'] * 100:.4f}")
 
 
 if __name__ == "__main__":

@@ -14,10 +14,11 @@ from meas.wave import read_wrdata, signal
 
 SEEDS = range(1, 21)
 EN_AT = 0.5e-9
-STOP_ENABLE = 16e-9
-STOP_STATE = 14e-9
+STOP_ENABLE = 13e-9
+STOP_STATE = 12e-9
 SWING = 0.75
-MESH = "xfix.xdut.xcore.xmesh"
+CORE = "xfix.xdut.xcore"
+MESH = f"{CORE}.xmesh"
 VDDM = "xfix.xdut.vddm"
 OUTER = [f"n{k}" for k in range(12)]
 INNER = ["p1", "p2", "l3", "l5"]
@@ -34,7 +35,7 @@ vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk clk_src clk 50
 xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 analog_fixture
 {ic}
-.tran 10p {stop}
+.tran 20p {stop}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,6 +43,11 @@ run
 wrdata {name}.dat {vectors}
 .endc
 """
+
+
+def net(node):
+    """The full name of a mesh net: outer nodes are nets of the core, the rest of the mesh."""
+    return f"{CORE}.{node}" if node in OUTER else f"{MESH}.{node}"
 
 
 def named_states(vdd):
@@ -59,7 +65,7 @@ def random_state(seed, vdd):
 
 def ic_lines(state, vdd):
     lines = [f".ic v({VDDM})={vdd}"]
-    lines += [f".ic v({MESH}.{node})={volts}" for node, volts in state.items()]
+    lines += [f".ic v({net(node)})={volts}" for node, volts in state.items()]
     return "\n".join(lines)
 
 
@@ -70,16 +76,16 @@ def one_start(where, name, mode, state):
         en, ic, stop, start = f"pwl(0 0 {EN_AT} 0 {EN_AT + 50e-12} {vdd})", "", STOP_ENABLE, EN_AT
     else:
         en, ic, stop, start = f"dc {vdd}", ic_lines(state, vdd), STOP_STATE, 0.0
-    probes = [f"v({MESH}.{node})" for node in OUTER + INNER] + [f"v({tap})" for tap in TAPS] + [f"v({VDDM})"]
+    probes = [f"v({net(node)})" for node in OUTER + INNER] + [f"v({tap})" for tap in TAPS] + [f"v({VDDM})"]
     body = FIXTURE.format(root=simulate.ROOT, vdd=vdd, en=en, mode=f"dc {level}", ic=ic, stop=stop, name=name,
                           vectors=" ".join(probes))
     simulate.run(simulate.deck(where, name, body))
     time, vectors = read_wrdata(where["dir"] / f"{name}.dat")
-    nodes = [signal(vectors, f"{MESH}.{node}") for node in OUTER + INNER] + [signal(vectors, tap) for tap in TAPS]
+    nodes = [signal(vectors, net(node)) for node in OUTER + INNER] + [signal(vectors, tap) for tap in TAPS]
     settle = mesh.settle_time(time, nodes, vdd / 2, SWING * vdd, start)
     taps = nodes[-12:]
     try:
-        first, last, freq = mesh.whole_periods(time, taps[0], vdd / 2, time[-1] - 3e-9, time[-1])
+        first, last, freq = mesh.whole_periods(time, taps[0], vdd / 2, time[-1] - 4e-9, time[-1])
         lags = [mesh.fundamental_lag(time, tap, freq, first, last) for tap in taps]
         is_wound = mesh.wound(lags)
     except ValueError:
@@ -97,8 +103,7 @@ def main():
     for mode in ("m3", "m5"):
         settle, drop = one_start(where, f"enable_{mode}", mode, None)
         drops.append(drop)
-        worst = max(worst, settle) if not math.isnan(worst) else worst
-        worst = math.nan if math.isnan(settle) else worst
+        worst = math.nan if math.isnan(settle) or math.isnan(worst) else max(worst, settle)
         for seed in SEEDS:
             settle, _ = one_start(where, f"random{seed}_{mode}", mode, random_state(seed, vdd))
             worst = math.nan if math.isnan(settle) or math.isnan(worst) else max(worst, settle)

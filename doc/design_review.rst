@@ -112,9 +112,14 @@ lists it.
    * - 13
      - Reading s for r of 0 to 5 left 21 ps of margin at 2.4 GHz.
      - serious
-     - s is read for r from 10 through 11 to 3, one less for 10 and 11, and
-       s_half for r from 4 to 9.
-     - Controller testbench at 0.6 and 2.4 GHz and 47 to 53% duty.
+     - The plan read s for r from 10 through 11 to 3 and s_half for r from 4 to
+       9. On transistors s changes at r 7.6 to 8.5 and s_half at 1.9 to 3.7,
+       later than the plan assumed, so s is now read for r of 0 to 5 and
+       s_half for r of 6 to 11. Every read is 1.6 twelfths or more from a
+       change, short of the plan's 2 twelfths.
+     - Controller testbench at 0.6 and 2.4 GHz, 47 to 53% duty and s changing
+       at 7.3 to 8.8 twelfths. The margin itself rests on the prescaler's
+       measured delays (``doc/design_notes.md``).
    * - 14
      - The s_half flip-flops loaded t6 alone, making it 4 to 8 ps late.
      - moderate
@@ -130,9 +135,12 @@ lists it.
        through the whole of k = 3, so a window closing late in k = 3 came out
        4 periods high.
      - serious
-     - See the controller's counter selection.
+     - q stays s1. R is read in states 1 and 2, F in state 3 and F plus one
+       in state 0, so every read is at least 5.5 twelfths from a step of the
+       counter read.
      - Controller testbench, which steps both window edges across one q
-       period.
+       period. With the plan's selection it gave 172 failures of 48
+       twelfths.
    * - R2
      - The phase of the fundamental hides threshold mismatch that moves rising
        edges in opposite directions, which the capture sees.
@@ -145,5 +153,8 @@ lists it.
      - Crossed or dead mode selection passes every row, because both modes
        still run with 12 phases and the model is fitted to the same circuit.
      - serious
-     - See ``signoff/pending``.
-     - See ``signoff/pending``.
+     - The freq bench measures the rms channel current of both mode gates in
+       each mode, and the rows ``mode_gate_m3`` and ``mode_gate_m5`` need the
+       selected gate to carry at least 10 times the other's.
+     - Rows ``mode_gate_m3`` and ``mode_gate_m5`` at every corner, and the
+       planted fault ``crossed_mode``.

@@ -115,23 +115,19 @@ module frecon_ctrl (
     endfunction
 
     // Pick the prescaler copy that is steady at fine phase r
-    // s changes at r 6.6 to 7.5 and s_half at r 0.24 to 1.86, so s is read for
-    // r of 10 to 3 (one state back for 10 and 11) and s_half for r of 4 to 9.
+    // On transistors s changes at r 7.6 to 8.5 and s_half at r 1.9 to 3.7 (47 to 53%
+    // duty), both with the state of the current n0 period, so s is read for r of 0 to 5
+    // and s_half for r of 6 to 11. Every read is then 1.6 twelfths or more from a change.
     function automatic logic [1:0] prescaler_state(input logic [3:0] r, input logic [1:0] s,
                                                    input logic [1:0] h);
-        if (r >= 4'd4 && r <= 4'd9)
-            prescaler_state = state_number(h);
-        else if (r >= 4'd10)
-            prescaler_state = state_number(s) - 2'd1;
-        else
-            prescaler_state = state_number(s);
+        prescaler_state = (r <= 4'd5) ? state_number(s) : state_number(h);
     endfunction
 
     // Pick the counter that is steady in state k
-    // q is s1, so R steps as s enters state 0, at r 6.6 to 7.5 of state 3, and F
+    // q is s1, so R steps as s enters state 0, at r 7.6 to 8.5 of state 3, and F
     // copies it at the same point of state 1. Reading R in states 1 and 2 and F in
-    // states 3 and 0 keeps every read 6.6 + D twelfths before the next step and
-    // 16.5 - D after the last, where D is the q path plus clock-to-output delay in
+    // states 3 and 0 keeps every read 7.6 + D twelfths before the next step and
+    // 15.5 - D after the last, where D is the q path plus clock-to-output delay in
     // twelfths (about 10 at most, slow kit flops at 2.4 GHz). In state 0 R has
     // stepped and F has not yet copied it, so F is one behind.
     function automatic logic [7:0] coarse_count(input logic [1:0] k, input logic [7:0] rise,

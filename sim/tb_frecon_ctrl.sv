@@ -8,6 +8,7 @@ module tb_frecon_ctrl;
     localparam real EPS = 0.01;
     localparam int STEPS = 24;
     localparam int TIMEOUT_CYCLES = 200;
+    localparam real H_EXTRA = 0.8;
 
     // Controller ports
     logic        clk;
@@ -39,6 +40,7 @@ module tb_frecon_ctrl;
     real         duty;
     real         origin;
     real         s_delay;
+    real         h_delay;
     real         q_delay;
     real         t_cq;
     real         stretch;
@@ -111,8 +113,10 @@ module tb_frecon_ctrl;
     end
 
     // Johnson prescaler on t6, copy on its falling edge
+    // On transistors the copy's path is an inverter longer, so it lags by 0.7 to 1.0
+    // twelfth more than s.
     always @(posedge taps[6]) s <= #(s_delay) {s[0], ~s[1]};
-    always @(negedge taps[6]) h <= #(s_delay) s;
+    always @(negedge taps[6]) h <= #(h_delay) s;
 
     // q is s1, late by the clock path and counter delay under test
     always @(s[1]) q_line <= #(q_delay) s[1];
@@ -185,6 +189,7 @@ module tb_frecon_ctrl;
         period  = 1000.0 / freq_ghz;
         duty    = duty_cycle;
         s_delay = (s_position - 6.0) * period / 12.0;
+        h_delay = (s_position - 6.0 + H_EXTRA) * period / 12.0;
         q_delay = q_ps;
         t_cq    = cq_ps;
         s = start_code;
@@ -296,6 +301,7 @@ module tb_frecon_ctrl;
         duty = 0.5;
         origin = 0.0;
         s_delay = 100.0;
+        h_delay = 150.0;
         q_delay = 0.0;
         t_cq = 190.0;
         s = 2'b00;
@@ -331,7 +337,7 @@ module tb_frecon_ctrl;
         $display("reset test: %0d unknown output bits", unknown);
 
         // Measure the latency from the start edge to t_a
-        restart(1.1, 0.5, 7.0, 190.0, 0.0, 2'b00);
+        restart(1.1, 0.5, 8.0, 190.0, 0.0, 2'b00);
         pulse_start();
         wait_done(seen);
         latency = $rtoi((t_open - t_start) / CLK_PERIOD + 0.5);
@@ -347,26 +353,26 @@ module tb_frecon_ctrl;
         for (int code = 0; code < 4; code++) begin
             logic [1:0] start_code;
             start_code = (code == 0) ? 2'b00 : (code == 1) ? 2'b01 : (code == 2) ? 2'b11 : 2'b10;
-            sweep(0.6055, 0.50, 7.0, 190.0,   0.0, 1'b0, start_code, 0, 1.0);
-            sweep(0.6055, 0.47, 7.5, 290.0, 500.0, 1'b0, start_code, 0, 1.0);
-            sweep(1.1,    0.50, 7.0, 190.0, 300.0, 1'b0, start_code, 0, 1.0);
-            sweep(1.1130, 0.53, 6.6, 190.0,   0.0, 1'b1, start_code, 0, 1.0);
-            sweep(1.2096, 0.51, 7.2, 190.0, 250.0, 1'b0, start_code, 0, 1.0);
-            sweep(2.3958, 0.53, 6.6, 105.0, 200.0, 1'b0, start_code, 0, 1.0);
-            sweep(2.3958, 0.47, 7.5, 105.0,   0.0, 1'b1, start_code, 0, 1.0);
-            sweep(2.3958, 0.50, 7.0, 290.0, 400.0, 1'b0, start_code, 0, 1.0);
-            sweep(0.8137, 0.49, 6.9, 190.0, 150.0, 1'b1, start_code, 0, 1.0);
+            sweep(0.6055, 0.50, 8.0, 190.0,   0.0, 1'b0, start_code, 0, 1.0);
+            sweep(0.6055, 0.47, 8.8, 290.0, 500.0, 1'b0, start_code, 0, 1.0);
+            sweep(1.1,    0.50, 8.0, 190.0, 300.0, 1'b0, start_code, 0, 1.0);
+            sweep(1.1130, 0.53, 7.3, 190.0,   0.0, 1'b1, start_code, 0, 1.0);
+            sweep(1.2096, 0.51, 8.5, 190.0, 250.0, 1'b0, start_code, 0, 1.0);
+            sweep(2.3958, 0.53, 7.3, 105.0, 200.0, 1'b0, start_code, 0, 1.0);
+            sweep(2.3958, 0.47, 8.8, 105.0,   0.0, 1'b1, start_code, 0, 1.0);
+            sweep(2.3958, 0.50, 8.0, 290.0, 400.0, 1'b0, start_code, 0, 1.0);
+            sweep(0.8137, 0.49, 7.6, 190.0, 150.0, 1'b1, start_code, 0, 1.0);
         end
 
         // Bubbles next to the front
         // A bubble inside the front may move that edge back by one twelfth, so the
         // bound for it is two.
-        sweep(1.1, 0.50, 7.0, 190.0, 0.0, 1'b0, 2'b01, 1, 1.0);
-        sweep(1.1, 0.50, 7.0, 190.0, 0.0, 1'b0, 2'b01, 2, 1.0);
-        sweep(1.1, 0.50, 7.0, 190.0, 0.0, 1'b0, 2'b01, 3, 2.0);
+        sweep(1.1, 0.50, 8.0, 190.0, 0.0, 1'b0, 2'b01, 1, 1.0);
+        sweep(1.1, 0.50, 8.0, 190.0, 0.0, 1'b0, 2'b01, 2, 1.0);
+        sweep(1.1, 0.50, 8.0, 190.0, 0.0, 1'b0, 2'b01, 3, 2.0);
 
         // Disturb readings
-        restart(1.1, 0.5, 7.0, 190.0, 0.0, 2'b00);
+        restart(1.1, 0.5, 8.0, 190.0, 0.0, 2'b00);
         mode_req = 1'b0;
         disturbed(0, 1'b1, "en low in the window");
         cycles(20);
