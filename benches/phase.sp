@@ -2,7 +2,7 @@
 .include fixture.spice
 
 .param vdd=1.2
-.param t_m5=20n t_stop=40n
+.param t_m5=14n t_stop=28n
 
 * Supply and sources
 vdd vdd 0 {vdd}

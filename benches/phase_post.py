@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import mesh
 from meas.wave import read_wrdata, signal
 
-SETTLE = 8e-9
-M5_AT = 20e-9
+SETTLE = 6e-9
+M5_AT = 14e-9
 
 
 def main():

@@ -1,5 +1,6 @@
 * frecon analog supply current in the faster mode
 .include ../spice/con_core.spice
+.include ../spice/con_mesh.spice
 .include ../spice/tspc_div4.spice
 .include ../spice/capture_rank.spice
 
@@ -37,6 +38,21 @@ xdummy8 t8 vdd_div 0 tspc_clkin
 xdummy9 t9 vdd_div 0 tspc_clkin
 xdummy10 t10 vdd_div 0 tspc_clkin
 xdummy11 t11 vdd_div 0 tspc_clkin
+* Wire loads of frecon_analog
+xw_vddm vddm 0 cparasitic c=40f
+xw_t0 t0 0 cparasitic c=2f
+xw_t1 t1 0 cparasitic c=2f
+xw_t2 t2 0 cparasitic c=2f
+xw_t3 t3 0 cparasitic c=2f
+xw_t4 t4 0 cparasitic c=2f
+xw_t5 t5 0 cparasitic c=2f
+xw_t6 t6 0 cparasitic c=2f
+xw_t7 t7 0 cparasitic c=2f
+xw_t8 t8 0 cparasitic c=2f
+xw_t9 t9 0 cparasitic c=2f
+xw_t10 t10 0 cparasitic c=2f
+xw_t11 t11 0 cparasitic c=2f
+
 xrank clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 cs0 cs1 ch0 ch1 vdd 0 capture_rank
 

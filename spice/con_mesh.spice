@@ -3,7 +3,8 @@
 * Wire loads come from a ring floorplan with the 12 node sites 10 um apart (about
 * 38 um across) and 0.2 fF/um of Metal2 with its neighbours. A node net runs one
 * site to the next ring inverter, plus a 33 um chord to the chord inverter four
-* sites back, plus 2 um of local wiring: 45 um, 9 fF.
+* sites back, plus a 37 um link to the pass pair five sites on, plus 2 um of local
+* wiring: 82 um, 16 fF.
 
 .subckt con_mesh n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 mode mode_b VDDM VSS
 
@@ -35,6 +36,26 @@ xc9 n1 n9 VDDM VSS con_inv_chord
 xc10 n2 n10 VDDM VSS con_inv_chord
 xc11 n3 n11 VDDM VSS con_inv_chord
 
+* links, n(k) to n(k+5)
+* Each node is tied to the node five sites on by an always-on pass pair. In the
+* wound state the two nodes are only 30 deg apart, but in the three-phase state
+* they are 120 deg apart and in the static states they sit at different levels,
+* so the links load every unwanted state far harder than the wanted one. Without
+* them some random starts locked into the three-phase state (0.69 GHz). They also
+* average the phase error of neighbouring taps.
+xl0 n0 n5 VDDM VSS con_link
+xl1 n1 n6 VDDM VSS con_link
+xl2 n2 n7 VDDM VSS con_link
+xl3 n3 n8 VDDM VSS con_link
+xl4 n4 n9 VDDM VSS con_link
+xl5 n5 n10 VDDM VSS con_link
+xl6 n6 n11 VDDM VSS con_link
+xl7 n7 n0 VDDM VSS con_link
+xl8 n8 n1 VDDM VSS con_link
+xl9 n9 n2 VDDM VSS con_link
+xl10 n10 n3 VDDM VSS con_link
+xl11 n11 n4 VDDM VSS con_link
+
 * mode loop on the chord triangle n0, n8, n4
 x1 n0 n8 VDDM VSS con_inv_loop
 x3 n4 n0 VDDM VSS con_inv_loop
@@ -50,21 +71,21 @@ x6 p2 l5 VDDM VSS con_inv_loop
 xs2 l5 n4 mode mode_b VDDM VSS con_tg
 
 * outer node wire loads
-xw0 n0 VSS cparasitic c=9f
-xw1 n1 VSS cparasitic c=9f
-xw2 n2 VSS cparasitic c=9f
-xw3 n3 VSS cparasitic c=9f
+xw0 n0 VSS cparasitic c=16f
+xw1 n1 VSS cparasitic c=16f
+xw2 n2 VSS cparasitic c=16f
+xw3 n3 VSS cparasitic c=16f
 * n4 also carries both TGs and, through the closed one, l3 or l5. Its wire load
-* is 2 fF under the others to keep its phase in line, and the drawn node must
+* is 2.5 fF under the others to keep its phase in line, and the drawn node must
 * keep that balance.
-xw4 n4 VSS cparasitic c=7f
-xw5 n5 VSS cparasitic c=9f
-xw6 n6 VSS cparasitic c=9f
-xw7 n7 VSS cparasitic c=9f
-xw8 n8 VSS cparasitic c=9f
-xw9 n9 VSS cparasitic c=9f
-xw10 n10 VSS cparasitic c=9f
-xw11 n11 VSS cparasitic c=9f
+xw4 n4 VSS cparasitic c=13.5f
+xw5 n5 VSS cparasitic c=16f
+xw6 n6 VSS cparasitic c=16f
+xw7 n7 VSS cparasitic c=16f
+xw8 n8 VSS cparasitic c=16f
+xw9 n9 VSS cparasitic c=16f
+xw10 n10 VSS cparasitic c=16f
+xw11 n11 VSS cparasitic c=16f
 
 * mode loop nets, 2.5 um each
 xwl3 l3 VSS cparasitic c=0.5f

@@ -138,3 +138,12 @@ def test_mean_draw_of_a_load_is_positive():
     assert supply.mean_draw(time, -current, 2e-9, 7e-9) == pytest.approx(-1e-3, rel=1e-3)
     with pytest.raises(WaveError):
         supply.mean_draw(time, current, 5e-9, 5e-9)
+
+
+def test_rms_of_a_sine_and_a_constant():
+    time = np.linspace(0, 10e-9, 10001)
+    sine = 2e-5 * np.sin(2 * math.pi * 1e9 * time)
+    assert supply.rms(time, sine, 1e-9, 9e-9) == pytest.approx(2e-5 / math.sqrt(2), rel=1e-3)
+    assert supply.rms(time, np.full_like(time, -3e-6), 1e-9, 9e-9) == pytest.approx(3e-6, rel=1e-6)
+    with pytest.raises(WaveError):
+        supply.rms(time, sine, 9e-9, 1e-9)

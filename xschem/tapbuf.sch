@@ -8,22 +8,22 @@ C {ipin.sym} -300 -200 0 0 {name=p1 lab=A}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=Y}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M2 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M2 l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.408p as=0.408p pd=3.08u ps=3.08u}
+ad=0.816p as=0.816p pd=5.48u ps=5.48u}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=mid}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=A}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
-T {P/N 3 at L 0.2 for equal edges} 60 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {P/N 3 at L 0.3 for equal edges} 60 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.136p as=0.136p pd=1.48u ps=1.48u}
+ad=0.272p as=0.272p pd=2.28u ps=2.28u}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} 20 130 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} -20 100 0 0 {name=l7 lab=A}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
-T {small input, L 0.2 for threshold matching} 60 80 0 0 0.2 0.2 {}
+T {large input, its threshold offset dominates the tap phase error} 60 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.544p as=0.544p pd=3.88u ps=3.88u}

@@ -79,3 +79,13 @@ and loads the transistor prescaler changes s 97 to 151 ps after t6 rises and s_h
 141 to 197 ps after t6 falls at tt (1.6 to 2.5 and 2.3 to 3.3 twelfths, about the same
 at ss_hot and ff_cold). The controller's split between s and s_half moved to r of 0 to
 5 and 6 to 11, which keeps every read 1.6 twelfths from a change at 47 to 53% duty.
+
+## Simulation cost
+
+**`set xtrtol=7` against trtol 1.** The reading deck of mode m3 at tt was run twice on
+the same netlist and clock phase, once with `set xtrtol=7` and once without, where
+ngspice forces trtol to 1 because the deck holds XSPICE devices. The runs took 29162
+and 29403 time points and 535 and 549 s of CPU, both reported 3297 twelfths, and the
+mesh frequency over the window differed by 0.005% (1.373709 against 1.373772 GHz).
+The 10 ps step cap of the deck, not trtol, sets the step here, so `xtrtol=7` is kept
+and buys little.
