@@ -15,7 +15,7 @@ rclk clk_src clk 50
 
 xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 analog_fixture
 
-.tran 5p {t_stop}
+.tran 10p {t_stop}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -24,28 +24,17 @@ STOP = CLK_DELAY + (EDGE_A + WINDOW_EDGES + 2) * CLK_PERIOD + 3e-9
 # The window opens this long before a q edge, the hardest case for the coarse count.
 LEAD = 0.1e-9
 LEAD_MAX = 0.2e-9
+# The first run goes on long enough to see two q edges at 0.5 GHz
+PRE_AFTER = 20e-9
 
+# The supply ramps up from 0 V, so the operating point is the trivial one. At ss_cold
+# with a steady supply it failed to converge.
 SOURCES = """
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 0.5n {vdd})
 vclk clk_src 0 pulse(0 {vdd} {clk_delay} 50p 50p {clk_high} {clk_period})
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 {en_at} 0 {en_edge} {vdd})
 ren en_src en 200
-"""
-
-PRE = """
-.include "{root}/benches/fixture.spice"
-{sources}
-vmode mode_src 0 dc {mode_level}
-rmode mode_src mode_in 200
-xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 analog_fixture
-.tran 10p {stop}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata pre.dat v(t0) v(s1)
-.endc
 """
 
 MAIN = """
@@ -68,7 +57,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
-wrdata main.dat v(xdut.t0) v(xdut.s1) v(xdut.window) v(clk) v(done) v(err) {bits}
+wrdata {name}.dat v(xdut.t0) v(xdut.s1) v(xdut.window) v(clk) v(done) v(err) {bits}
 .endc
 """
 
@@ -78,13 +67,14 @@ def sources(vdd, shift):
                           en_at=EN_AT, en_edge=EN_AT + 50e-12)
 
 
-def pre_run(where, mode_level, stop):
-    """Times of the q edges (s1 rising) from a run of the analog blocks alone."""
+def whole_run(where, name, mode_level, shift, stop):
+    """Run the whole macro with clk delayed by shift until stop, and read back its waveforms."""
     vdd = where["vdd"]
-    body = PRE.format(root=simulate.ROOT, sources=sources(vdd, 0.0), mode_level=mode_level, stop=stop)
-    simulate.run(simulate.deck(where, "pre", body))
-    time, vectors = read_wrdata(where["dir"] / "pre.dat")
-    return mesh.crossings(time, signal(vectors, "s1"), vdd / 2, "rise")
+    body = MAIN.format(frecon=simulate.with_cosim(where, "spice/frecon.spice"), sources=sources(vdd, shift), vdd=vdd,
+                       reset_at=RESET_AT, reset_edge=RESET_AT + 50e-12, start_at=START_AT, start_edge=START_AT + 50e-12,
+                       mode_level=mode_level, stop=stop, bits=" ".join(f"v(p{n})" for n in range(16)), name=name)
+    simulate.run(simulate.deck(where, name, body), minutes=40)
+    return read_wrdata(where["dir"] / f"{name}.dat")
 
 
 def clock_shift(q_edges, t_a):
@@ -105,17 +95,20 @@ def main():
     t_a = CLK_DELAY + EDGE_A * CLK_PERIOD
 
     # Time the q edges and set the clock phase
-    print(f"reading {mode}: first run, analog blocks alone to {(t_a + 5e-9) * 1e9:.0f} ns")
-    shift = clock_shift(pre_run(where, mode_level, t_a + 5e-9), t_a)
+    # The mode reaches the mesh through the controller, so the first run is the whole
+    # macro too. Moving clk moves the mode change with it, which shifts the mesh phase
+    # at t_a by well under 0.1 ns.
+    # Only the typical corner pays for the first run; elsewhere clk keeps its phase.
+    shift = 0.0
+    if where["process"] == "tt":
+        print(f"reading {mode}: first run to {(t_a + PRE_AFTER) * 1e9:.0f} ns with clk undelayed")
+        time, vectors = whole_run(where, "first", mode_level, 0.0, t_a + PRE_AFTER)
+        shift = clock_shift(mesh.crossings(time, signal(vectors, "xdut.s1"), vdd / 2, "rise"), t_a)
     print(f"reading {mode}: clk delayed by {shift * 1e9:.4f} ns")
 
     # Run the whole macro
-    body = MAIN.format(frecon=simulate.with_cosim(where, "spice/frecon.spice"), sources=sources(vdd, shift), vdd=vdd, reset_at=RESET_AT,
-                       reset_edge=RESET_AT + 50e-12, start_at=START_AT, start_edge=START_AT + 50e-12,
-                       mode_level=mode_level, stop=STOP + shift, bits=" ".join(f"v(p{n})" for n in range(16)))
     print(f"reading {mode}: whole macro with the controller to {(STOP + shift) * 1e9:.0f} ns")
-    simulate.run(simulate.deck(where, "main", body), minutes=40)
-    time, vectors = read_wrdata(where["dir"] / "main.dat")
+    time, vectors = whole_run(where, "main", mode_level, shift, STOP + shift)
 
     # Find the window's clock edges
     clk_edges = mesh.crossings(time, signal(vectors, "clk"), vdd / 2, "rise")
@@ -136,7 +129,7 @@ def main():
         raise simulate.SimulationError(f"the window opened {lead * 1e12:.1f} ps before a q edge, not within {LEAD_MAX * 1e12:.0f} ps")
 
     # Compare the reported frequency with the transient
-    end = time > stop + 2 * CLK_PERIOD
+    end = time > stop + 2 * CLK_PERIOD + 1e-9
     done = signal(vectors, "done")[end]
     error = signal(vectors, "err")[end]
     if done.min() < 0.9 * vdd or error.max() > 0.1 * vdd:

@@ -15,8 +15,9 @@ from meas.wave import read_wrdata, signal
 SEEDS = range(1, 21)
 EN_AT = 0.5e-9
 STOP_ENABLE = 13e-9
-STOP_STATE = 12e-9
+STOP_STATE = 10e-9
 SWING = 0.75
+WINDING_SPAN = 4e-9
 CORE = "xfix.xdut.xcore"
 MESH = f"{CORE}.xmesh"
 VDDM = "xfix.xdut.vddm"
@@ -84,11 +85,14 @@ def one_start(where, name, mode, state):
     nodes = [signal(vectors, net(node)) for node in OUTER + INNER] + [signal(vectors, tap) for tap in TAPS]
     settle = mesh.settle_time(time, nodes, vdd / 2, SWING * vdd, start)
     taps = nodes[-12:]
+    # Take the winding over the last four periods, or 4 ns where that is longer
     try:
-        first, last, freq = mesh.whole_periods(time, taps[0], vdd / 2, time[-1] - 4e-9, time[-1])
-        lags = [mesh.fundamental_lag(time, tap, freq, first, last) for tap in taps]
+        edges = mesh.crossings(time, taps[0], vdd / 2, "rise")
+        span = max(WINDING_SPAN, 4 * float(edges[-1] - edges[-2])) if len(edges) > 1 else WINDING_SPAN
+        lags = mesh.tap_lags(time, taps, vdd / 2, time[-1] - span, time[-1])
         is_wound = mesh.wound(lags)
-    except ValueError:
+    except ValueError as error:
+        print(f"startup: {name}: no winding found ({error})")
         is_wound = False
     drop = vdd - float(signal(vectors, VDDM)[time > time[-1] - 3e-9].mean())
     good = is_wound and not math.isnan(settle)

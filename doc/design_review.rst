@@ -39,9 +39,11 @@ lists it.
        caught 10% of random starts. Ratios of 1.3 to 1.6 let a three-phase
        oscillation catch some starts, which frequency and swing alone pass.
      - serious
-     - Ring to chord ratio near 2, set on transistors. The start-up bench checks
-       the winding after every start and starts both modes from the three named
-       states.
+     - Ring to chord ratio near 2. On transistors the three-phase state still
+       caught 3 of 20 random starts at every ratio from 1.5 to 3, so every node
+       is also tied to the node five sites on by an always-on pass pair, which
+       loads every unwanted state about 3.3 times as hard as the wanted one.
+       This change of the mesh has not had an independent review yet.
      - Bench ``startup`` (``settle_ns``, and ``named_unsettled`` for the named
        states).
    * - 4

@@ -15,6 +15,40 @@ gates are minimum size, and n4 carries 2 fF less wire load than the other nodes.
 The node step error at tt fell to 0.8 deg (m3) and 0.9 deg (m5). The drawn n4 must
 keep this balance.
 
+**Random starts locked into a three-phase state.** From 20 random node states at tt,
+seeds 1, 3 and 18 settled at 0.69 GHz with a lag of 240 deg a stage and full swing in
+both modes, and the three-phase and mid-rail starts did the same. Ring to chord width
+ratios from 1.5 to 3, at L 0.22 and 0.13 um, all kept the lock. In a linear view the
+drive into a node in that state is still 0.63 of the wanted state's at a ratio of 2,
+and a CMOS node has gain to spare for both. Each node is now tied to the node five
+sites on by an always-on pass pair (`con_link`, NMOS and PMOS 0.6/0.13 um). In the
+wound state such nodes are 30 deg apart, in the three-phase state 120 deg, and in
+the static states they sit at different levels, so the links load every unwanted
+state about 3.3 times as hard as the wanted one. All 24 starts of each mode then
+settled wound at tt in 1.6 ns or less, the links cost about 0.1 mA, and they halved
+the node step error. This adds devices to the planned 30-inverter mesh.
+
+**The mesh ran at 1.36 to 1.38 GHz at tt, above its band of 1.0 to 1.2 GHz,** and the
+whole analog part drew 2.09 mA. The links, their 37 um of wire on every node and a
+larger tap-buffer input stage brought it to 1.066 GHz (m3) and 1.061 GHz (m5), and
+the current to 1.99 mA (bench freq and supply at tt). If the drawn links are shorter,
+the ring and chord length can grow towards 0.24 um.
+
+**Tap phase error reached 5.2 deg with mismatch.** The small first stage of the tap
+buffer dominated the error, and a larger second stage made it worse. The first stage
+is now NMOS 0.8/0.3 um and PMOS 2.4/0.3 um. Five mismatch seeds at tt then gave 3.2
+deg at most.
+
+**The mode loop moved n4 by 0.8 deg in m5.** Its drive on n4 differs between the
+modes. n4 carries 2.5 fF less wire load than the other nodes, which gave 0.63 deg
+(m3) and 0.53 deg (m5) at the taps.
+
+## Header
+
+**A 20 um header dropped about 100 mV at 0.8 mA.** The header is a 400 um PMOS of 40
+fingers with a 0.94 pF MIM decoupling capacitor. It drops 5.3 mV at tt and 6.0 mV at
+ff_cold, and a 1 um NMOS discharges VDDM while en is low.
+
 ## Controller
 
 **Every output bit read 0.6 V in the co-simulation.** rst_n was low from time zero,
@@ -36,6 +70,11 @@ at both window edges cancels. Most settings of the testbench now use nearby
 frequencies (0.6055, 1.113, 1.2096 and 2.3958 GHz), and one keeps 1.1 GHz.
 
 ## Benches
+
+**The start-up bench set no random state on the outer nodes.** It named them as
+nets of the mesh, where they are ports, and ngspice ignores an `.ic` on a node that
+does not exist with only a warning. The run then stopped at `wrdata`, which found no
+such vector. The outer nodes are now named as nets of con_core.
 
 **The co-simulated reading found no controller.** ngspice lowers the case of the
 path in `sim_args`, and a command bench gets no help from the sign-off tool with
@@ -89,3 +128,23 @@ and 29403 time points and 535 and 549 s of CPU, both reported 3297 twelfths, and
 mesh frequency over the window differed by 0.005% (1.373709 against 1.373772 GHz).
 The 10 ps step cap of the deck, not trtol, sets the step here, so `xtrtol=7` is kept
 and buys little.
+
+**CPU time against the plan's budget.** Each bench was timed on its first transistor
+runs at tt, one ngspice thread each, on the schematic with wire loads.
+
+| bench | runs in sign-off | budget, CPU minutes a run | measured, CPU minutes a run |
+|---|---|---|---|
+| reading_m3, reading_m5 | 8 | 10 | 9, and at tt about 3 more for the first run that times the q edges |
+| phase | 48 | 1 | 1.9 for 40 ns at a 5 ps cap, now 28 ns at a 10 ps cap (about 0.8) |
+| startup | 4 | 8 | about 12 (48 starts of 10 to 13 ns at a 20 ps cap) |
+| freq | 4 | 1 | 1.2 |
+| supply | 1 | 1 | 1.4 |
+| fastslow | 1 | 1 | 2.6 (two runs of 40 ns) |
+
+The first whole run came to about 250 CPU minutes against the plan's 170, which would
+not fit the 120 minutes of CI on a machine of 2 cores. The phase bench then moved to a
+10 ps cap (2.42 against 2.39 deg on the same sample at tt), the random starts to
+10 ns, and the first reading run to tt alone, which brings the estimate to about 180
+CPU minutes. The start-up and reading benches still carry the overrun, because every
+one of their runs holds the 16 capture flip-flops at transistor level as the real load
+of the taps.
