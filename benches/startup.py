@@ -36,7 +36,7 @@ vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk clk_src clk 50
 xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 analog_fixture
 {ic}
-.tran 20p {stop}
+.tran 20p {stop}{uic}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -78,8 +78,10 @@ def one_start(where, name, mode, state):
     else:
         en, ic, stop, start = f"dc {vdd}", ic_lines(state, vdd), STOP_STATE, 0.0
     probes = [f"v({net(node)})" for node in OUTER + INNER] + [f"v({tap})" for tap in TAPS] + [f"v({VDDM})"]
+    # Start the given states from their .ic values with no operating point, which at
+    # ss_cold failed to converge from some states. Nets not named start at 0 V.
     body = FIXTURE.format(root=simulate.ROOT, vdd=vdd, en=en, mode=f"dc {level}", ic=ic, stop=stop, name=name,
-                          vectors=" ".join(probes))
+                          vectors=" ".join(probes), uic="" if state is None else " uic")
     simulate.run(simulate.deck(where, name, body))
     time, vectors = read_wrdata(where["dir"] / f"{name}.dat")
     nodes = [signal(vectors, net(node)) for node in OUTER + INNER] + [signal(vectors, tap) for tap in TAPS]
