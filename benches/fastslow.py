@@ -17,8 +17,8 @@ PROCESS = {"ff": ("mos_ff", "cap_bcs", "res_bcs"), "ss": ("mos_ss", "cap_wcs", "
 
 BODY = """
 .include "{root}/benches/fixture.spice"
-vdd vdd 0 {vdd}
-ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
+vdd vdd 0 pwl(0 0 0.5n {vdd})
+ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
 ren en_src en 200
 vmode mode_src 0 pwl(0 0 {m5} 0 {m5_edge} {vdd})
 rmode mode_src mode_in 200

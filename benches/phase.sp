@@ -5,8 +5,10 @@
 .param t_m5=14n t_stop=28n
 
 * Supply and sources
-vdd vdd 0 {vdd}
-ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
+* The supply ramps up from 0 V, so the operating point is the trivial one. With
+* mismatch at ss_cold a steady supply gave no operating point.
+vdd vdd 0 pwl(0 0 0.5n {vdd})
+ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
 ren en_src en 200
 vmode mode_src 0 pwl(0 0 {t_m5} 0 {t_m5+50p} {vdd})
 rmode mode_src mode_in 200

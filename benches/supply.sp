@@ -8,13 +8,14 @@
 .param t_m5=20n t_stop=40n
 
 * One supply for each block so that each share is measured
-vdd vdd 0 {vdd}
-vmesh vdd_mesh 0 {vdd}
-vbuf vdd_buf 0 {vdd}
-vdiv vdd_div 0 {vdd}
+* The supplies ramp up from 0 V, so the operating point is the trivial one.
+vdd vdd 0 pwl(0 0 0.5n {vdd})
+vmesh vdd_mesh 0 pwl(0 0 0.5n {vdd})
+vbuf vdd_buf 0 pwl(0 0 0.5n {vdd})
+vdiv vdd_div 0 pwl(0 0 0.5n {vdd})
 
 * Sources
-ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
+ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
 ren en_src en 200
 vmode mode_src 0 pwl(0 0 {t_m5} 0 {t_m5+50p} {vdd})
 rmode mode_src mode_in 200
