@@ -9,6 +9,8 @@ from .wave import WaveError
 
 TAPS = 12
 LAG_DEG = 210
+# Rising edges a node needs before its settling can be judged: three whole periods
+MIN_EDGES = 4
 
 
 def wanted_order():
@@ -114,7 +116,7 @@ def settle_time(time, nodes, level, swing, start, tolerance=0.02):
     periods = []
     for volts in nodes:
         edges = crossings(time, volts, level, "rise", start)
-        if len(edges) < 6:
+        if len(edges) < MIN_EDGES:
             return math.nan
         periods.append(edges)
         finals.append(np.median(np.diff(edges[-5:])))

@@ -147,3 +147,11 @@ def test_rms_of_a_sine_and_a_constant():
     assert supply.rms(time, np.full_like(time, -3e-6), 1e-9, 9e-9) == pytest.approx(3e-6, rel=1e-6)
     with pytest.raises(WaveError):
         supply.rms(time, sine, 9e-9, 1e-9)
+
+
+def test_settle_time_needs_three_periods():
+    time = np.linspace(0, 4e-9, 4001)
+    # Three whole periods at 1 GHz after 0.5 ns, and then one fewer
+    running = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * 1e9 * (time - 0.25e-9)))
+    assert not math.isnan(mesh.settle_time(time, [running], 0.6, 1.0, 0.0))
+    assert math.isnan(mesh.settle_time(time[time < 3.2e-9], [running[time < 3.2e-9]], 0.6, 1.0, 0.0))
