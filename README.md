@@ -51,7 +51,29 @@ The reported frequency is periods_x12 / (12 x 200 ns).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads, simulated by
+the benches of `signoff/frecon.toml` (`signoff sim` on each bench; the phase rows with
+12 mismatch seeds at each corner). Nothing is drawn or extracted yet.
+
+| row | specification | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| freq_m3 (GHz) | 0.5 to 3 | 1.066 | 0.659 | 0.783 | 1.609 |
+| freq_m5 (GHz) | 0.5 to 3 | 1.061 | 0.656 | 0.779 | 1.602 |
+| read_err_m3 (%) | at most 0.2 | 0.016 | 0.007 | 0.019 | 0.011 |
+| read_err_m5 (%) | at most 0.2 | 0.027 | 0.004 | 0.025 | 0.002 |
+| startup (ns) | at most 10 | 2.94 | 4.91 | 5.21 | 2.13 |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | see below | | 3.84 | |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | see below | | 4.21 (missed) | |
+| fast_slow (%) | at least 20 | 41.8 | | | |
+| supply_current (mA) | at most 2 | 1.989 | | | |
+| mode_gate_m3, m5 | at least 10 | 1.1e6, 7.5e6 | 9.6e4, 7.6e5 | 2.2e9, 1.7e10 | 4.8e6, 3.0e7 |
+
+The worst phase step over all 48 samples is 3.84 deg in m3 and 4.21 deg in m5, both at
+ss_cold. The mode split is 0.42% (m3 faster). At tt the supply current divides into
+1.133 mA for the header and mesh, 0.646 mA for the tap buffers and 0.211 mA for the
+prescaler with its clock-input copies, and the header drops 5.8 mV. Every start, from
+enable, from 20 random states and from the three named states, settled in the wanted
+winding at every corner. What is not met stands in `signoff/pending`.
 
 ## Sign-off
 
@@ -71,7 +93,7 @@ make reading    # one reading of the whole macro at typical, mode m3
 make test       # the tests of the measurement scripts and the controller
 ```
 
-`make signoff` runs the whole sign-off (about CPU_MINUTES CPU minutes). `.ci/run` is
+`make signoff` runs the whole sign-off (about 180 CPU minutes). `.ci/run` is
 what CI runs.
 
 | folder | contents |
