@@ -62,14 +62,14 @@ the benches of `signoff/frecon.toml` (`signoff sim` on each bench; the phase row
 | read_err_m3 (%) | at most 0.2 | 0.016 | 0.007 | 0.019 | 0.011 |
 | read_err_m5 (%) | at most 0.2 | 0.027 | 0.004 | 0.025 | 0.002 |
 | startup (ns) | at most 10 | 2.94 | 4.91 | 5.21 | 2.13 |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | see below | | 3.84 | |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | see below | | 4.21 (missed) | |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 3.39 | 3.41 | 3.84 | 3.26 |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.78 | 3.70 | 4.21 (missed) | 3.63 |
 | fast_slow (%) | at least 20 | 41.8 | | | |
 | supply_current (mA) | at most 2 | 1.989 | | | |
 | mode_gate_m3, m5 | at least 10 | 1.1e6, 7.5e6 | 9.6e4, 7.6e5 | 2.2e9, 1.7e10 | 4.8e6, 3.0e7 |
 
-The worst phase step over all 48 samples is 3.84 deg in m3 and 4.21 deg in m5, both at
-ss_cold. The mode split is 0.42% (m3 faster). At tt the supply current divides into
+The phase step is the worse of the fundamental and the rising mid-supply crossings.
+The mode split is 0.42% (m3 faster). At tt the supply current divides into
 1.133 mA for the header and mesh, 0.646 mA for the tap buffers and 0.211 mA for the
 prescaler with its clock-input copies, and the header drops 5.8 mV. Every start, from
 enable, from 20 random states and from the three named states, settled in the wanted
