@@ -49,6 +49,12 @@ modes. n4 carries 2.5 fF less wire load than the other nodes, which gave 0.63 de
 fingers with a 0.94 pF MIM decoupling capacitor. It drops 5.3 mV at tt and 6.0 mV at
 ff_cold, and a 1 um NMOS discharges VDDM while en is low.
 
+**phase_m5 is missed at ss_cold by one mismatch sample.** Sample 7 gave 4.21 deg in
+m5 and 3.84 deg in m3, and the other 47 samples of the phase bench stayed within
+3.78 deg (`signoff sim signoff/frecon.toml phase`, schematic). The tap buffer's first
+stage and the node load carry most of the mismatch. This is the first recorded attempt
+at the row; sizing for ss_cold belongs to the corner and mismatch work.
+
 ## Controller
 
 **Every output bit read 0.6 V in the co-simulation.** rst_n was low from time zero,
@@ -118,6 +124,15 @@ and loads the transistor prescaler changes s 97 to 151 ps after t6 rises and s_h
 141 to 197 ps after t6 falls at tt (1.6 to 2.5 and 2.3 to 3.3 twelfths, about the same
 at ss_hot and ff_cold). The controller's split between s and s_half moved to r of 0 to
 5 and 6 to 11, which keeps every read 1.6 twelfths from a change at 47 to 53% duty.
+
+**Operating points failed at ss_cold.** With a steady supply, some mismatch samples of
+the phase deck, one random state of the start-up bench and the m5 reading found no
+operating point. The deck benches and the reading now ramp the supply from 0 V over
+0.5 ns and raise en at 1 ns, and the start-up bench starts its given states with `uic`.
+
+**Random starts at ss_hot read as unsettled.** The settling test wanted six rising
+edges on every net, and a 10 ns start at 0.66 GHz gives some nets only five. It now
+wants three whole periods, and the winding is taken over the last four periods.
 
 ## Simulation cost
 
