@@ -27,7 +27,7 @@ lists it.
      - Controller testbench (``sim/tb_frecon_ctrl.sv``, run by
        ``tests/test_ctrl.py``), which steps the window across one q period.
        Bench ``reading_m3`` opens the window 0.1 ns before a q edge and prints
-       the lead it got.
+       how long before the q edge it opened.
    * - 2
      - The header gate was driven from en through a buffer, so the header was
        off with en high and the mesh never started.
