@@ -10,10 +10,10 @@ C {iopin.sym} -400 -260 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=VDDM}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=VSS}
 T {drive the gate} -100 -250 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 0 0 1 {name=l1 lab=en}
 C {lab_pin.sym} 40 0 0 0 {name=l2 lab=gate}
-T {en high pulls the gate low and turns the header on} -40 40 0 0 0.2 0.2 {}
+T {en high turns the header on, inv_4 in 0.5 ns at ss_cold where inv_1 took 1.4 ns} -40 40 0 0 0.2 0.2 {}
 T {switch and discharge VDDM} 300 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP1 l=0.13u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
