@@ -65,6 +65,7 @@ class Result:
     status: str = PASS
     measured: list = field(default_factory=list)
     worst: float = None
+    where: tuple = None
     violations: list = field(default_factory=list)
 
 
@@ -120,8 +121,12 @@ class Shapes:
     def um(self, value):
         return value * self.dbu
 
+    def point(self, box):
+        return (self.um(box.center().x), self.um(box.center().y))
+
     def place(self, box):
-        return f"({self.um(box.center().x):.3f}, {self.um(box.center().y):.3f})"
+        x, y = self.point(box)
+        return f"({x:.3f}, {y:.3f})"
 
     def extent(self, box):
         return (f"x {self.um(box.left):.3f} to {self.um(box.right):.3f}, "
@@ -203,7 +208,13 @@ def check_latchup(shapes):
         else:
             low = middle
             rest = uncovered
-    result.worst = shapes.um(high)
+    # Measure the last uncovered corners exactly, because the disc only bounds the
+    # reach to a grid step.
+    near = ties.interacting(rest.sized(high))
+    corners = [point for polygon in rest.each() for point in polygon.each_point_hull()]
+    exact = max(min(edge.euclidian_distance(point) for edge in near.edges().each()) for point in corners)
+    result.worst = shapes.um(min(max(exact, low), high))
+    result.where = shapes.point(rest.bbox())
     result.measured.append(f"farthest N+ from a tie {result.worst:.3f} um at {shapes.place(rest.bbox())}")
 
     # List the N+ parts out of reach
@@ -299,6 +310,7 @@ def check_spacing(shapes, rule):
                                f"over a run above {rule.run:g} um")
     else:
         result.worst = shapes.um(worst[0])
+        result.where = shapes.point(worst[2])
         result.measured.append(f"smallest space beside a wide line {result.worst:.3f} um over a run of "
                                f"{shapes.um(worst[1]):.3f} um at {shapes.place(worst[2])}")
     if result.violations:
