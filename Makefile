@@ -44,3 +44,8 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Measure LU.b and the wide-metal spacing on the drawn core
+.PHONY: rules
+rules:
+	$(PYTHON) layout/kit_rules.py --need LU.b build/layout/con_core.gds con_core
