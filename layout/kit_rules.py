@@ -133,25 +133,29 @@ class Shapes:
                 f"y {self.um(box.bottom):.3f} to {self.um(box.top):.3f}")
 
 
-def disc(radius):
-    """A polygon inside the circle of radius (dbu), off by at most a grid step."""
+def grown(pieces, radius):
+    """The convex pieces of the ties grown by radius (dbu) with round corners, merged."""
     if radius <= 0:
-        return None
-    # Round every vertex towards the centre so that the disc never reaches past radius,
-    # so a distance is never reported short.
+        return pieces.merged()
+
+    # Size each piece with sharp corners, then round its convex corners about the
+    # original vertices. Pieces are kept apart until the end, because a rounded corner
+    # next to a short edge of a merged shape would be cut short.
     corners = max(16, math.ceil(math.pi / math.acos(max(-1.0, 1.0 - 0.5 / radius))))
-    points = []
-    for k in range(corners):
-        angle = 2 * math.pi * k / corners
-        points.append(db.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
-    return db.Polygon(points)
+    sized = pieces.sized(radius, 5)
+    sized.merged_semantics = False
+    return sized.rounded_corners(0, radius, corners).merged()
 
 
-def beyond(nplus, ties, radius):
+def beyond(nplus, pieces, radius):
     """The parts of nplus farther than radius (dbu) from every tie."""
-    shape = disc(radius)
-    reach = ties if shape is None else ties.minkowski_sum(shape).merged()
-    return nplus - reach
+    return nplus - grown(pieces, radius)
+
+
+def convex(region):
+    pieces = region.decompose_convex_to_region()
+    pieces.merged_semantics = False
+    return pieces
 
 
 def check_latchup(shapes):
@@ -193,7 +197,9 @@ def check_latchup(shapes):
     limit = shapes.to_dbu(TIE_REACH)
     low, high = 0, limit
     rest = nplus
-    if not beyond(nplus, ties, high).is_empty():
+    pieces = convex(ties)
+    outside = beyond(nplus, pieces, limit).merged()
+    if not outside.is_empty():
         low = high
         box = nplus.bbox() + ties.bbox()
         high = math.ceil(math.hypot(box.width(), box.height())) + 1
@@ -201,15 +207,16 @@ def check_latchup(shapes):
         middle = (low + high) // 2
         # Keep only what is still uncovered and the ties that can reach it, because a
         # longer reach covers a superset and the search then stays quick on large blocks.
-        near = ties.interacting(rest.sized(high))
+        near = convex(ties.interacting(rest.sized(high)))
         uncovered = beyond(rest, near, middle)
         if uncovered.is_empty():
             high = middle
         else:
             low = middle
             rest = uncovered
-    # Measure the last uncovered corners exactly, because the disc only bounds the
-    # reach to a grid step.
+
+    # Measure the last uncovered corners exactly, because the rounded corners follow
+    # the circle only to a grid step.
     near = ties.interacting(rest.sized(high))
     corners = [point for polygon in rest.each() for point in polygon.each_point_hull()]
     exact = max(min(edge.euclidian_distance(point) for edge in near.edges().each()) for point in corners)
@@ -218,7 +225,7 @@ def check_latchup(shapes):
     result.measured.append(f"farthest N+ from a tie {result.worst:.3f} um at {shapes.place(rest.bbox())}")
 
     # List the N+ parts out of reach
-    for piece in beyond(nplus, ties, limit).merged().each():
+    for piece in outside.each():
         result.violations.append(f"N+ farther than {TIE_REACH:g} um from every tie, {shapes.extent(piece.bbox())}")
     if result.violations:
         result.status = FAIL

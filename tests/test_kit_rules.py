@@ -76,6 +76,20 @@ def test_every_part_of_a_long_area_is_checked(cases):
     assert result.violations == ["N+ farther than 20 um from every tie, x 20.000 to 30.000, y 0.000 to 1.000"]
 
 
+def test_n_plus_inside_a_ring_is_measured_to_its_inner_edge(cases):
+    result = results(cases, "lub_guard_ring")["LU.b"]
+    assert result.worst == pytest.approx(22.0, abs=0.002)
+    assert result.where == pytest.approx((22.0, 22.0), abs=0.01)
+    assert result.violations == ["N+ farther than 20 um from every tie, x 21.000 to 23.000, y 21.000 to 23.000"]
+
+
+def test_shapes_in_child_cells_are_placed(cases):
+    result = results(cases, "lub_placed_20p1")["LU.b"]
+    assert result.worst == pytest.approx(20.1, abs=0.002)
+    assert result.where[0] == pytest.approx(20.1, abs=0.01)
+    assert result.status == kit_rules.FAIL
+
+
 def test_uncontacted_p_plus_is_no_tie(cases):
     result = results(cases, "lub_bare_tie")["LU.b"]
     assert result.worst == pytest.approx(25.0, abs=0.002)

@@ -86,6 +86,24 @@ def long_area():
     return Drawing().tie(-1, 0, 0, 1).nplus(0.5, 0, 30, 1)
 
 
+def guard_ring():
+    """N+ at the middle of a contacted P+ ring with a 44 um hole, so 22 um from it."""
+    drawing = Drawing().tie(-1, -1, 45, 0).tie(-1, 44, 45, 45)
+    drawing.box("Activ", -1, 0, 0, 44).box("Activ", 44, 0, 45, 44)
+    drawing.box("pSD", -1.2, -1.2, 0.2, 45.2).box("pSD", 43.8, -1.2, 45.2, 45.2)
+    return drawing.nplus(21, 21, 23, 23)
+
+
+def placed():
+    """N+ in a rotated child cell whose far end lies 20.1 um from a tie in the top cell."""
+    drawing = Drawing().tie(-1, 0, 0, 1)
+    child = drawing.layout.create_cell("child")
+    child.shapes(drawing.layout.layer(*LAYERS["Activ"])).insert(db.DBox(-2, -1, 0, 0))
+    rotated = db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, 180, False, 18.1, 0))
+    drawing.cell.insert(rotated)
+    return drawing
+
+
 def bare_tie():
     """An uncontacted P+ area 5 um from N+ and a contacted tie 25 um from it."""
     return Drawing().tie(-6, 0, -5, 1, contact=False).tie(24, 0, 25, 1).nplus(-1, 0, 0, 1)
@@ -175,6 +193,8 @@ CASES = {
     "lub_far_left": (lambda: two_areas(True), "N+ 16 um left and 12 um right of a tie"),
     "lub_far_right": (lambda: two_areas(False), "N+ 12 um left and 16 um right of a tie"),
     "lub_long_area": (long_area, "N+ running 30 um from a tie"),
+    "lub_guard_ring": (guard_ring, "N+ 22 um inside a P+ ring"),
+    "lub_placed_20p1": (placed, "N+ in a rotated child cell, 20.1 um from a tie"),
     "lub_bare_tie": (bare_tie, "uncontacted P+ at 5 um, contacted tie at 25 um"),
     "lub_well_only": (well_only, "N+ in an N-well only"),
     "lub_no_psd": (no_psd, "active without pSD"),
