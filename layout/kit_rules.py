@@ -325,7 +325,11 @@ def check_spacing(shapes, rule):
     return result
 
 
-def check(path, top_name=None, log=print):
+def say(line):
+    print(line, flush=True)
+
+
+def check(path, top_name=None, log=say):
     """Every result on one layout; LayoutError when the rules cannot be decided."""
     layout, cell = load(path, top_name)
     log(f"reading {path}, top cell {cell.name}, grid {layout.dbu * 1000:g} nm")
