@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl test reading signoff clean
+.PHONY: all setup netlists rtl layout test reading signoff clean
 
 all: netlists rtl
 
@@ -25,6 +25,14 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(CURDIR)/build/xschem --tcl 'set undo_type memory' $<
+	@test -s $@
+
+# Draw con_core and write its GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/con_core.gds
+
+build/layout/con_core.gds: layout/con_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/con_core.tcl
 	@test -s $@
 
 rtl: build/sim/ctrl.vvp

@@ -18,32 +18,4 @@ xb9 n9 t9 VDD VSS tapbuf
 xb10 n10 t10 VDD VSS tapbuf
 xb11 n11 t11 VDD VSS tapbuf
 
-* node to buffer, 5 um stub at every node
-xwn0 n0 VSS cparasitic c=1f
-xwn1 n1 VSS cparasitic c=1f
-xwn2 n2 VSS cparasitic c=1f
-xwn3 n3 VSS cparasitic c=1f
-xwn4 n4 VSS cparasitic c=1f
-xwn5 n5 VSS cparasitic c=1f
-xwn6 n6 VSS cparasitic c=1f
-xwn7 n7 VSS cparasitic c=1f
-xwn8 n8 VSS cparasitic c=1f
-xwn9 n9 VSS cparasitic c=1f
-xwn10 n10 VSS cparasitic c=1f
-xwn11 n11 VSS cparasitic c=1f
-
-* tap outputs, 20 um to the capture rank and prescaler copy
-xwt0 t0 VSS cparasitic c=4f
-xwt1 t1 VSS cparasitic c=4f
-xwt2 t2 VSS cparasitic c=4f
-xwt3 t3 VSS cparasitic c=4f
-xwt4 t4 VSS cparasitic c=4f
-xwt5 t5 VSS cparasitic c=4f
-xwt6 t6 VSS cparasitic c=4f
-xwt7 t7 VSS cparasitic c=4f
-xwt8 t8 VSS cparasitic c=4f
-xwt9 t9 VSS cparasitic c=4f
-xwt10 t10 VSS cparasitic c=4f
-xwt11 t11 VSS cparasitic c=4f
-
 .ends con_core

@@ -1,11 +1,5 @@
 * con_mesh: oscillator mesh with mode loop
 
-* Wire loads come from a ring floorplan with the 12 node sites 10 um apart (about
-* 38 um across) and 0.2 fF/um of Metal2 with its neighbours. A node net runs one
-* site to the next ring inverter, plus a 33 um chord to the chord inverter four
-* sites back, plus a 37 um link to the pass pair five sites on, plus 2 um of local
-* wiring: 82 um, 16 fF.
-
 .subckt con_mesh n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 mode mode_b VDDM VSS
 
 * ring, n(k-1) drives n(k)
@@ -69,32 +63,5 @@ x4 n8 p1 VDDM VSS con_inv_loop
 x5 p1 p2 VDDM VSS con_inv_loop
 x6 p2 l5 VDDM VSS con_inv_loop
 xs2 l5 n4 mode mode_b VDDM VSS con_tg
-
-* outer node wire loads
-xw0 n0 VSS cparasitic c=16f
-xw1 n1 VSS cparasitic c=16f
-xw2 n2 VSS cparasitic c=16f
-xw3 n3 VSS cparasitic c=16f
-* n4 also carries both TGs and, through the closed one, l3 or l5. Its wire load
-* is 2.5 fF under the others to keep its phase in line, and the drawn node must
-* keep that balance.
-xw4 n4 VSS cparasitic c=13.5f
-xw5 n5 VSS cparasitic c=16f
-xw6 n6 VSS cparasitic c=16f
-xw7 n7 VSS cparasitic c=16f
-xw8 n8 VSS cparasitic c=16f
-xw9 n9 VSS cparasitic c=16f
-xw10 n10 VSS cparasitic c=16f
-xw11 n11 VSS cparasitic c=16f
-
-* mode loop nets, 2.5 um each
-xwl3 l3 VSS cparasitic c=0.5f
-xwl5 l5 VSS cparasitic c=0.5f
-xwp1 p1 VSS cparasitic c=0.5f
-xwp2 p2 VSS cparasitic c=0.5f
-
-* mode lines, 20 um to the TGs
-xwmode mode VSS cparasitic c=4f
-xwmode_b mode_b VSS cparasitic c=4f
 
 .ends con_mesh

@@ -1,0 +1,517 @@
+# con_core layout
+
+# Device sizes (w l, um)
+array set size {
+    ring_p  {4.4 0.22}   ring_n  {1.2 0.22}
+    chord_p {2.2 0.22}   chord_n {0.6 0.22}
+    link_p  {0.6 0.13}   link_n  {0.6 0.13}
+    buf1_p  {2.4 0.3}    buf1_n  {0.8 0.3}
+    buf2_p  {1.6 0.13}   buf2_n  {1.0 0.13}
+    loop_ps {0.45 1}     loop_p  {0.3 0.13}
+    loop_n  {0.15 0.13}  loop_ns {0.15 1}
+    tg_p    {0.15 0.13}  tg_n    {0.15 0.13}
+}
+
+# Extra wire on each node net, um of Metal3 in the pad row of its site
+# Three kinds of site follow from the quarter-turn symmetry, and the mode loop
+# adds its own wire to n0, n4 and n8, so each node has its own length.
+array set pad {
+    0 0  1 0  2 0  3 0  4 0  5 0  6 0  7 0  8 0  9 0  10 0  11 0
+}
+
+# Ring and channel plan (um)
+set pitch 13.0   ;# site to site along a side
+set step 1.6     ;# helix step of the channel along a side
+set shift 2.4    ;# helix offset from the site centre
+set track 1.0    ;# channel track pitch
+set inner 19.0   ;# innermost track from the centre
+set gap 1.0      ;# outermost track to the site edge
+set tap_distance 0
+
+set root [file normalize [file dirname [info script]]/..]
+set out $root/build/layout
+file mkdir $out
+cd $out
+
+# Start from empty cells, since load reads any old view from the folder
+file delete {*}[glob -nocomplain $out/*.mag]
+
+proc w {name} { lindex $::size($name) 0 }
+proc l {name} { lindex $::size($name) 1 }
+proc h {name} { expr {max([w $name], 0.3)} }
+
+# Paint a rectangle from any two corners
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# Paint a wire of width 0.3 between two points on one axis
+proc wire {layer x1 y1 x2 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+}
+
+# Paint a via with 0.05 um of metal around its cut
+proc via {n x y} {
+    set metals {metal1 metal2 metal3 metal4}
+    rect [lindex $metals [expr {$n - 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect [lindex $metals $n] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Stack vias from metal1 to metal4
+# Metal2 and metal3 get larger pads for their minimum area.
+proc stack {x y} {
+    via 1 $x $y
+    via 2 $x $y
+    via 3 $x $y
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Paint a poly contact
+proc polycontact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# Place a kit transistor with its channel centred at x y
+# The generator puts the bounding box, not the origin, at the box, so the
+# instance is placed again by its origin.
+proc device {name kind x y} {
+    set model [expr {[string match *_p* $kind] ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+    box values 0 0 0 0
+    magic::gencell sg13g2::$model $name w [w $kind] l [l $kind] nf 1 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    set def [instance list celldef]
+    delete
+    getcell $def child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
+# Contact columns of a device at x
+proc drain {kind x} { expr {$x - [l $kind] / 2.0 - 0.19} }
+proc source {kind x} { expr {$x + [l $kind] / 2.0 + 0.19} }
+
+# Draw a metal1 column of a device out to y
+proc column {x y1 y2} { rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
+
+# Draw a substrate or well tie under a rail
+proc tie {kind x1 x2 y} {
+    if {$kind eq "p"} {
+        rect psd $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        rect psc [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+    } else {
+        rect nsd $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        rect nsc [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+    }
+}
+
+# Draw an inverter column: upper and lower device sharing one gate, drains joined
+# The gate contact sits in the gap on the source side, where no column runs.
+proc inverter {prefix upper lower x top_of_lower bottom_of_upper} {
+    set yu [expr {$bottom_of_upper + [h $upper] / 2.0}]
+    set yl [expr {$top_of_lower - [h $lower] / 2.0}]
+    device ${prefix}_u $upper $x $yu
+    device ${prefix}_l $lower $x $yl
+    set len [expr {max([l $upper], [l $lower])}]
+    rect poly [expr {$x - $len / 2.0}] $yl [expr {$x + $len / 2.0}] $yu
+    set yg [expr {($top_of_lower + $bottom_of_upper) / 2.0}]
+    set xg [expr {$x + $len / 2.0 + 0.45}]
+    rect poly $x [expr {$yg - 0.15}] $xg [expr {$yg + 0.15}]
+    polycontact $xg $yg
+    column [drain $upper $x] [expr {$top_of_lower - 0.2}] [expr {$bottom_of_upper + 0.2}]
+    return [list $xg $yg]
+}
+
+# --- Site: one node with its ring and chord inverters, link and tap buffer ---
+# Local frame: x along the side, y from the outer edge toward the centre.
+# The channel pins sit on the top edge at the helix positions.
+load con_site -force
+set pin_link  [expr {$shift - 4 * $step}]
+set pin_chord [expr {$shift - 3 * $step}]
+set pin_ring  $shift
+set pin_node  [expr {$shift + $step}]
+set half 5.5
+
+# Rows
+set y_vdd 1.1
+set y_bgap0 [expr {$y_vdd + 0.7 + max([h buf1_p], [h buf2_p])}]
+set y_bgap1 [expr {$y_bgap0 + 0.9}]
+set y_vss [expr {$y_bgap1 + max([h buf1_n], [h buf2_n]) + 0.7}]
+set y_mgap0 [expr {$y_vss + 0.8 + max([h ring_n], [h chord_n], [h link_n] + 0.6)}]
+set y_mgap1 [expr {$y_mgap0 + 0.9}]
+set y_vddm [expr {$y_mgap1 + max([h ring_p], [h chord_p], [h link_p] + 0.7) + 0.7}]
+set y_bus [expr {$y_vddm + 1.1}]
+set y_pad [expr {$y_bus + 0.8}]
+set site_height [expr {$y_pad + 0.7}]
+
+# Rails with their ties
+foreach {y kind} [list $y_vdd n $y_vss p $y_vddm n] {
+    rect metal1 -$half [expr {$y - 0.3}] $half [expr {$y + 0.3}]
+    tie $kind [expr {-$half + 0.5}] [expr {$half - 0.5}] $y
+}
+rect nwell -$half [expr {$y_vdd - 0.7}] $half [expr {$y_bgap0 + 0.35}]
+rect nwell -$half [expr {$y_mgap1 - 0.4}] $half [expr {$y_vddm + 0.6}]
+
+# Ring and chord inverters
+set x_ring [expr {$pin_ring - [l ring_p] / 2.0 - 0.45}]
+set x_chord [expr {$pin_chord + [l chord_p] / 2.0 + 0.19}]
+set ring_gate [inverter ring ring_p ring_n $x_ring $y_mgap0 $y_mgap1]
+set chord_gate [inverter chord chord_p chord_n $x_chord $y_mgap0 $y_mgap1]
+foreach {kind x} [list ring_p $x_ring chord_p $x_chord] {
+    column [source $kind $x] [expr {$y_mgap1 + [h $kind] / 2.0}] $y_vddm
+}
+foreach {kind x} [list ring_n $x_ring chord_n $x_chord] {
+    column [source $kind $x] $y_vss [expr {$y_mgap0 - [h $kind] / 2.0}]
+}
+
+# Link: both devices in one column, gates tied off through metal2
+set x_link [expr {$pin_link + [l link_p] / 2.0 + 0.19}]
+set y_lp [expr {$y_mgap1 + [h link_p] / 2.0}]
+set y_ln [expr {$y_mgap0 - [h link_n] / 2.0}]
+device link_u link_p $x_link $y_lp
+device link_l link_n $x_link $y_ln
+column [drain link_p $x_link] [expr {$y_ln - 0.1}] [expr {$y_lp + 0.1}]
+column [source link_p $x_link] [expr {$y_ln - 0.1}] [expr {$y_lp + 0.1}]
+set len [l link_p]
+set y_gp [expr {$y_mgap1 + [h link_p] + 0.3}]
+set x_gp [expr {$x_link + 0.8}]
+rect poly [expr {$x_link - $len / 2.0}] $y_lp [expr {$x_link + $len / 2.0}] $y_gp
+rect poly $x_link [expr {$y_gp - 0.15}] $x_gp [expr {$y_gp + 0.15}]
+polycontact $x_gp $y_gp
+via 1 $x_gp $y_gp
+wire metal2 $x_gp $y_gp $x_gp $y_vss
+via 1 $x_gp $y_vss
+set y_gn [expr {$y_mgap0 - [h link_n] - 0.3}]
+set x_gn [expr {$x_link - 0.8}]
+rect poly [expr {$x_link - $len / 2.0}] $y_gn [expr {$x_link + $len / 2.0}] $y_ln
+rect poly $x_gn [expr {$y_gn - 0.15}] $x_link [expr {$y_gn + 0.15}]
+polycontact $x_gn $y_gn
+via 1 $x_gn $y_gn
+wire metal2 $x_gn $y_gn $x_gn $y_vddm
+via 1 $x_gn $y_vddm
+
+# Tap buffer, upside down below the shared VSS rail
+set x_buf1 4.4
+set x_buf2 [expr {$x_buf1 - 1.8}]
+set buf1_gate [inverter buf1 buf1_n buf1_p $x_buf1 $y_bgap0 $y_bgap1]
+set buf2_gate [inverter buf2 buf2_n buf2_p $x_buf2 $y_bgap0 $y_bgap1]
+foreach {kind x} [list buf1_n $x_buf1 buf2_n $x_buf2] {
+    column [source $kind $x] [expr {$y_bgap1 + [h $kind] / 2.0}] $y_vss
+}
+foreach {kind x} [list buf1_p $x_buf1 buf2_p $x_buf2] {
+    column [source $kind $x] $y_vdd [expr {$y_bgap0 - [h $kind] / 2.0}]
+}
+lassign $buf2_gate x y
+rect metal1 $x [expr {$y - 0.13}] [drain buf1_p $x_buf1] [expr {$y + 0.13}]
+
+# Tap output down to the outer edge
+set x_tap [drain buf2_p $x_buf2]
+set y_tap [expr {$y_bgap0 - [h buf2_p] / 2.0}]
+via 1 $x_tap $y_tap
+wire metal2 $x_tap $y_tap $x_tap 0.15
+rect metal2 [expr {$x_tap - 0.15}] 0 [expr {$x_tap + 0.15}] 0.6
+
+# Node bus
+rect metal3 [expr {$pin_link + 0.51 - 0.15}] [expr {$y_bus - 0.15}] [expr {[lindex $buf1_gate 0] + 0.15}] [expr {$y_bus + 0.15}]
+set x_ls [source link_p $x_link]
+foreach {x y} [list $x_ls $y_lp [lindex $chord_gate 0] [lindex $chord_gate 1] \
+                   [drain ring_p $x_ring] [expr {$y_mgap1 + 0.4}] [lindex $buf1_gate 0] [lindex $buf1_gate 1]] {
+    via 1 $x $y
+    wire metal2 $x $y $x $y_bus
+    via 2 $x $y_bus
+}
+via 2 $pin_node $y_bus
+
+# Channel pins down to their devices
+wire metal2 $pin_link $site_height $pin_link $y_lp
+via 1 $pin_link $y_lp
+wire metal2 $pin_chord $site_height $pin_chord [expr {$y_mgap1 + 0.4}]
+via 1 $pin_chord [expr {$y_mgap1 + 0.4}]
+wire metal2 $pin_ring $site_height $pin_ring [lindex $ring_gate 1]
+via 1 $pin_ring [lindex $ring_gate 1]
+wire metal2 $pin_node $site_height $pin_node $y_bus
+foreach x [list $pin_link $pin_chord $pin_ring $pin_node] {
+    rect metal2 [expr {$x - 0.15}] [expr {$site_height - 0.3}] [expr {$x + 0.15}] $site_height
+}
+
+# --- Mode loop: six loop inverters and the two mode gates, one row ---
+load con_loop -force
+set y_lvss 0.3
+set y_ngap0 2.0
+set y_ngap1 3.2
+set y_lvddm 4.8
+set bus_y [dict create n0 5.8 n8 6.4 n4 7.0 l3 7.6 p1 8.2 p2 8.8 l5 9.4 mode 10.0 mode_b 10.6]
+set taps [dict create]
+
+proc to_bus {net x y} {
+    global bus_y taps
+    via 1 $x $y
+    wire metal2 $x $y $x [dict get $bus_y $net]
+    via 2 $x [dict get $bus_y $net]
+    dict lappend taps $net $x
+}
+
+# Loop inverter: input column A (series pair) and tail column B (current starved pair)
+proc loop_inverter {name x in out} {
+    global y_ngap0 y_ngap1 y_lvss y_lvddm
+    set xb [expr {$x + 2.0}]
+    set yu [expr {$y_ngap1 + [h loop_p] / 2.0}]
+    set yl [expr {$y_ngap0 - [h loop_n] / 2.0}]
+    device ${name}_a_u loop_p $x $yu
+    device ${name}_a_l loop_n $x $yl
+    rect poly [expr {$x - 0.065}] $yl [expr {$x + 0.065}] $yu
+    set yg [expr {($y_ngap0 + $y_ngap1) / 2.0}]
+    rect poly $x [expr {$yg - 0.15}] [expr {$x + 0.55}] [expr {$yg + 0.15}]
+    polycontact [expr {$x + 0.55}] $yg
+    column [drain loop_p $x] [expr {$yl - 0.1}] [expr {$yu + 0.1}]
+    to_bus $in [expr {$x + 0.55}] $yg
+    to_bus $out [drain loop_p $x] $yg
+
+    set ybu [expr {$y_ngap1 + [h loop_ps] / 2.0}]
+    set ybl [expr {$y_ngap0 - [h loop_ns] / 2.0}]
+    device ${name}_b_u loop_ps $xb $ybu
+    device ${name}_b_l loop_ns $xb $ybl
+    set y1 [expr {$y_ngap1 - 0.35}]
+    rect poly [expr {$xb - 0.5}] [expr {$y1 - 0.15}] [expr {$xb + 0.5}] $ybu
+    rect poly $xb [expr {$y1 - 0.15}] [expr {$xb + 0.7}] [expr {$y1 + 0.15}]
+    polycontact [expr {$xb + 0.7}] $y1
+    via 1 [expr {$xb + 0.7}] $y1
+    wire metal2 [expr {$xb + 0.7}] $y1 [expr {$xb + 0.7}] $y_lvss
+    via 1 [expr {$xb + 0.7}] $y_lvss
+    set y2 [expr {$y_ngap0 + 0.35}]
+    rect poly [expr {$xb - 0.5}] $ybl [expr {$xb + 0.5}] [expr {$y2 + 0.15}]
+    rect poly [expr {$xb - 0.7}] [expr {$y2 - 0.15}] $xb [expr {$y2 + 0.15}]
+    polycontact [expr {$xb - 0.7}] $y2
+    via 1 [expr {$xb - 0.7}] $y2
+    wire metal2 [expr {$xb - 0.7}] $y2 [expr {$xb - 0.7}] $y_lvddm
+    via 1 [expr {$xb - 0.7}] $y_lvddm
+
+    # Series nodes and rails
+    set ysp [expr {$y_ngap1 + 0.75}]
+    column [source loop_p $x] $yu [expr {$ysp + 0.13}]
+    column [drain loop_ps $xb] $ybu [expr {$ysp + 0.13}]
+    rect metal1 [source loop_p $x] [expr {$ysp - 0.13}] [drain loop_ps $xb] [expr {$ysp + 0.13}]
+    set ysn [expr {$y_ngap0 - 0.75}]
+    column [source loop_n $x] [expr {$ysn - 0.13}] $yl
+    column [drain loop_ns $xb] [expr {$ysn - 0.13}] $ybl
+    rect metal1 [source loop_n $x] [expr {$ysn - 0.13}] [drain loop_ns $xb] [expr {$ysn + 0.13}]
+    column [source loop_ps $xb] $ybu $y_lvddm
+    column [source loop_ns $xb] $y_lvss $ybl
+}
+
+# Mode gate: both channels between the same two columns
+proc mode_gate {name x a b gate_p gate_n} {
+    global y_ngap0 y_ngap1
+    set yu [expr {$y_ngap1 + [h tg_p] / 2.0}]
+    set yl [expr {$y_ngap0 - [h tg_n] / 2.0}]
+    device ${name}_u tg_p $x $yu
+    device ${name}_l tg_n $x $yl
+    column [drain tg_p $x] [expr {$yl - 0.1}] [expr {$yu + 0.1}]
+    column [source tg_p $x] [expr {$yl - 0.1}] [expr {$yu + 0.1}]
+    set yg [expr {($y_ngap0 + $y_ngap1) / 2.0}]
+    to_bus $a [drain tg_p $x] $yg
+    to_bus $b [source tg_p $x] $yg
+    set ytop [expr {$y_ngap1 + 0.65}]
+    rect poly [expr {$x - 0.065}] $yu [expr {$x + 0.065}] [expr {$ytop + 0.15}]
+    rect poly $x [expr {$ytop - 0.15}] [expr {$x + 0.85}] [expr {$ytop + 0.15}]
+    polycontact [expr {$x + 0.85}] $ytop
+    to_bus $gate_p [expr {$x + 0.85}] $ytop
+    set ybot [expr {$y_ngap0 - 0.6}]
+    rect poly [expr {$x - 0.065}] [expr {$ybot - 0.15}] [expr {$x + 0.065}] $yl
+    rect poly $x [expr {$ybot - 0.15}] [expr {$x + 1.4}] [expr {$ybot + 0.15}]
+    polycontact [expr {$x + 1.4}] $ybot
+    to_bus $gate_n [expr {$x + 1.4}] $ybot
+}
+
+loop_inverter x3 0.0 n4 n0
+loop_inverter x1 4.0 n0 n8
+loop_inverter x2 8.0 n8 l3
+mode_gate s1 12.0 l3 n4 mode mode_b
+loop_inverter x4 14.6 n8 p1
+loop_inverter x5 18.6 p1 p2
+loop_inverter x6 22.6 p2 l5
+mode_gate s2 26.6 l5 n4 mode_b mode
+
+set loop_left -0.8
+set loop_right 28.4
+rect metal1 $loop_left [expr {$y_lvss - 0.3}] $loop_right [expr {$y_lvss + 0.3}]
+rect metal1 $loop_left [expr {$y_lvddm - 0.3}] $loop_right [expr {$y_lvddm + 0.3}]
+tie p [expr {$loop_left + 0.5}] [expr {$loop_right - 0.5}] $y_lvss
+tie n [expr {$loop_left + 0.5}] [expr {$loop_right - 0.5}] $y_lvddm
+rect nwell $loop_left [expr {$y_ngap1 - 0.45}] $loop_right [expr {$y_lvddm + 0.6}]
+
+# Buses, each from its first to its last tap
+dict for {net xs} $taps {
+    set y [dict get $bus_y $net]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+}
+
+# --- Top: sites on a square ring, channel, rails, mode loop and ports ---
+load con_core -force
+set outer [expr {$inner + 4 * $track}]
+set site_edge [expr {$outer + $gap}]
+set site_base [expr {$site_edge + $site_height}]
+
+# Rotate a point of the bottom side by quarter turns, counter-clockwise
+proc turn {q x y} {
+    switch $q {
+        0 { list $x $y }
+        1 { list [expr {-$y}] $x }
+        2 { list [expr {-$x}] [expr {-$y}] }
+        3 { list $y [expr {-$x}] }
+    }
+}
+proc qrect {q layer x1 y1 x2 y2} {
+    lassign [turn $q $x1 $y1] a b
+    lassign [turn $q $x2 $y2] c d
+    rect $layer $a $b $c $d
+}
+proc qwire {q layer x1 y1 x2 y2} {
+    lassign [turn $q $x1 $y1] a b
+    lassign [turn $q $x2 $y2] c d
+    wire $layer $a $b $c $d
+}
+proc qvia {q n x y} {
+    lassign [turn $q $x $y] a b
+    via $n $a $b
+}
+
+# Sites, numbered counter-clockwise from the left of the bottom side
+set orient {0 270 180 90}
+for {set k 0} {$k < 12} {incr k} {
+    set q [expr {$k / 3}]
+    set xc [expr {($k % 3 - 1) * $pitch}]
+    lassign [turn $q $xc [expr {-$site_base}]] x y
+    getcell con_site [lindex $orient $q] child 0 0 parent $x $y
+    identify site$k
+}
+
+# Channel: a helix of five tracks, each arc one track further in at every site
+proc depth {age} { expr {$::outer - $age * $::track} }
+for {set q 0} {$q < 4} {incr q} {
+    for {set i 0} {$i < 3} {incr i} {
+        set xs [expr {($i - 1) * $pitch + $shift}]
+        # jogs of ages 0 to 3 and the drops to the pins
+        for {set a 0} {$a < 4} {incr a} {
+            set x [expr {$xs - $a * $step}]
+            qwire $q metal3 $x [expr {-[depth $a]}] $x [expr {-[depth [expr {$a + 1}]]}]
+        }
+        foreach {x a} [list [expr {$xs - 4 * $step}] 4 [expr {$xs - 3 * $step}] 3 $xs 0 [expr {$xs + $step}] 0] {
+            qwire $q metal2 $x [expr {-$site_edge}] $x [expr {-[depth $a]}]
+            qvia $q 2 $x [expr {-[depth $a]}]
+        }
+        # straight runs up to the next site or the corner
+        for {set a 0} {$a <= 4} {incr a} {
+            set y [expr {-[depth $a]}]
+            set start [expr {$a == 0 ? $xs + $step : $xs - ($a - 1) * $step}]
+            set end [expr {$i == 2 ? [depth $a] : $xs + $pitch - $a * $step}]
+            qwire $q metal3 $start $y $end $y
+            if {$i == 0} {
+                qwire $q metal3 [expr {-[depth $a]}] $y [expr {$xs - $a * $step}] $y
+            }
+        }
+    }
+}
+
+# Rails, closed rings through every site
+foreach y [list $y_vdd $y_vss $y_vddm] {
+    set r [expr {$site_base - $y}]
+    for {set q 0} {$q < 4} {incr q} {
+        qrect $q metal1 [expr {-$r - 0.3}] [expr {-$r - 0.3}] [expr {$r + 0.3}] [expr {-$r + 0.3}]
+    }
+}
+
+# Node pads, each in the pad row of its own site
+for {set k 0} {$k < 12} {incr k} {
+    set length $pad($k)
+    if {$length <= 0} continue
+    set q [expr {$k / 3}]
+    set x [expr {($k % 3 - 1) * $pitch + $pin_node}]
+    set y [expr {-$site_base + $y_pad}]
+    qvia $q 2 $x $y
+    qwire $q metal3 $x $y [expr {$x - $length}] $y
+}
+
+# Mode loop in the triangle n0, n8, n4
+set loop_x -12.3
+set loop_y -5.0
+getcell con_loop child 0 0 parent $loop_x $loop_y
+identify loop
+
+# Node spokes to the innermost track of each arc
+set y_n0 [expr {$loop_y + [dict get $bus_y n0]}]
+wire metal3 [expr {$loop_x + 4.5}] $y_n0 $inner $y_n0
+set x_n8 [expr {$loop_x - 2.0}]
+set y_n8 [expr {$loop_y + [dict get $bus_y n8]}]
+wire metal3 $x_n8 $y_n8 [expr {$loop_x + 8.0}] $y_n8
+via 2 $x_n8 $y_n8
+wire metal2 $x_n8 $y_n8 $x_n8 -$inner
+via 2 $x_n8 -$inner
+set x_n4 [expr {$loop_x - 1.2}]
+set y_n4 [expr {$loop_y + [dict get $bus_y n4]}]
+wire metal3 $x_n4 $y_n4 [expr {$loop_x + 1.0}] $y_n4
+via 2 $x_n4 $y_n4
+wire metal2 $x_n4 $y_n4 $x_n4 $inner
+via 2 $x_n4 $inner
+
+# Loop supplies and mode lines on metal4, out through the gaps of the bottom side
+set x_vss [expr {$loop_x + 5.4}]
+set x_vddm [expr {$loop_x + 6.0}]
+stack $x_vss [expr {$loop_y + $y_lvss}]
+wire metal4 $x_vss [expr {$loop_y + $y_lvss}] $x_vss [expr {$y_vss - $site_base}]
+stack $x_vss [expr {$y_vss - $site_base}]
+stack $x_vddm [expr {$loop_y + $y_lvddm}]
+wire metal4 $x_vddm [expr {$loop_y + $y_lvddm}] $x_vddm [expr {$y_vddm - $site_base}]
+stack $x_vddm [expr {$y_vddm - $site_base}]
+set x_mode [expr {$loop_x + 18.5}]
+set x_mode_b [expr {$loop_x + 19.1}]
+set port_y [expr {-$site_base - 1.0}]
+foreach {net x} [list mode $x_mode mode_b $x_mode_b] {
+    set y [expr {$loop_y + [dict get $bus_y $net]}]
+    via 3 $x $y
+    wire metal4 $x $y $x $port_y
+}
+
+# Ports
+proc pin {name layer x y index use} {
+    box values $x $y $x $y
+    label $name c $layer
+    port make $index
+    port use $use
+    port class bidirectional
+}
+for {set k 0} {$k < 12} {incr k} {
+    set q [expr {$k / 3}]
+    lassign [turn $q [expr {($k % 3 - 1) * $pitch + $x_tap}] [expr {-$site_base + 0.3}]] x y
+    box values [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    paint metal2
+    pin t$k metal2 $x $y [expr {$k + 1}] signal
+}
+pin mode metal4 $x_mode $port_y 13 signal
+pin mode_b metal4 $x_mode_b $port_y 14 signal
+set r [expr {$site_base - $y_vddm}]
+box values -0.3 [expr {-$r - 0.3}] 0.3 [expr {-$r + 0.3}]
+paint metal1
+pin VDDM metal1 0 -$r 15 power
+set r [expr {$site_base - $y_vdd}]
+box values -0.3 [expr {-$r - 0.3}] 0.3 [expr {-$r + 0.3}]
+paint metal1
+pin VDD metal1 0 -$r 16 power
+set r [expr {$site_base - $y_vss}]
+box values -0.3 [expr {-$r - 0.3}] 0.3 [expr {-$r + 0.3}]
+paint metal1
+pin VSS metal1 0 -$r 17 ground
+
+# Write the views
+select top cell
+drc catchup
+puts "con_core: Magic DRC count [drc listall count total]"
+writeall force
+gds write con_core.gds
+puts "con_core: wrote $out/con_core.gds"
+quit -noprompt
