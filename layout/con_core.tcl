@@ -146,8 +146,8 @@ set y_mgap0 [expr {$y_vss + 0.8 + max([h ring_n], [h chord_n], [h link_n] + 0.6)
 set y_mgap1 [expr {$y_mgap0 + 0.9}]
 set y_vddm [expr {$y_mgap1 + max([h ring_p], [h chord_p], [h link_p] + 0.7) + 0.7}]
 set y_bus [expr {$y_vddm + 1.1}]
-set y_pad [expr {$y_bus + 0.8}]
-set site_height [expr {$y_pad + 0.7}]
+set y_pad [expr {$y_bus + 1.1}]
+set site_height [expr {$y_pad + 0.9}]
 
 # Rails with their ties
 foreach {y kind} [list $y_vdd n $y_vss p $y_vddm n] {
@@ -239,13 +239,24 @@ foreach x [list $pin_link $pin_chord $pin_ring $pin_node] {
     rect metal2 [expr {$x - 0.15}] [expr {$site_height - 0.3}] [expr {$x + 0.15}] $site_height
 }
 
+# Pad row: the node pad runs between two VDDM shields
+set x_shield [expr {-$half + 0.3}]
+foreach y [list [expr {$y_pad - 0.55}] [expr {$y_pad + 0.55}]] {
+    rect metal3 $x_shield [expr {$y - 0.15}] [expr {$half - 0.3}] [expr {$y + 0.15}]
+}
+via 1 $x_shield $y_vddm
+via 2 $x_shield $y_vddm
+rect metal2 [expr {$x_shield - 0.2}] [expr {$y_vddm - 0.2}] [expr {$x_shield + 0.2}] [expr {$y_vddm + 0.2}]
+wire metal3 $x_shield $y_vddm $x_shield [expr {$y_pad + 0.55}]
+
 # --- Mode loop: six loop inverters and the two mode gates, one row ---
 load con_loop -force
 set y_lvss 0.3
 set y_ngap0 2.0
 set y_ngap1 3.2
 set y_lvddm 4.8
-set bus_y [dict create n0 5.8 n8 6.4 n4 7.0 l3 7.6 p1 8.2 p2 8.8 l5 9.4 mode 10.0 mode_b 10.6]
+# Buses 1 um apart, so that their coupling stays small against the node load
+set bus_y [dict create n0 5.8 n8 6.8 n4 7.8 l3 8.8 p1 9.8 p2 10.8 l5 11.8 mode 12.8 mode_b 13.8]
 set taps [dict create]
 
 proc to_bus {net x y} {
@@ -328,16 +339,16 @@ proc mode_gate {name x a b gate_p gate_n} {
     to_bus $gate_n [expr {$x + 1.4}] $ybot
 }
 
-loop_inverter x3 0.0 n4 n0
-loop_inverter x1 4.0 n0 n8
-loop_inverter x2 8.0 n8 l3
-mode_gate s1 12.0 l3 n4 mode mode_b
-loop_inverter x4 14.6 n8 p1
-loop_inverter x5 18.6 p1 p2
-loop_inverter x6 22.6 p2 l5
-mode_gate s2 26.6 l5 n4 mode_b mode
+loop_inverter x5 0.0 p1 p2
+loop_inverter x6 4.0 p2 l5
+mode_gate s2 8.0 l5 n4 mode_b mode
+mode_gate s1 10.6 l3 n4 mode mode_b
+loop_inverter x2 13.2 n8 l3
+loop_inverter x4 17.2 n8 p1
+loop_inverter x3 21.2 n4 n0
+loop_inverter x1 25.2 n0 n8
 
-set loop_left -0.8
+set loop_left -4.0
 set loop_right 28.4
 rect metal1 $loop_left [expr {$y_lvss - 0.3}] $loop_right [expr {$y_lvss + 0.3}]
 rect metal1 $loop_left [expr {$y_lvddm - 0.3}] $loop_right [expr {$y_lvddm + 0.3}]
@@ -438,41 +449,44 @@ for {set k 0} {$k < 12} {incr k} {
 }
 
 # Mode loop in the triangle n0, n8, n4
-set loop_x -12.3
-set loop_y -5.0
+set loop_x -10.6
+set loop_y -7.0
 getcell con_loop child 0 0 parent $loop_x $loop_y
 identify loop
 
 # Node spokes to the innermost track of each arc
 set y_n0 [expr {$loop_y + [dict get $bus_y n0]}]
-wire metal3 [expr {$loop_x + 4.5}] $y_n0 $inner $y_n0
+wire metal3 [expr {$loop_x + 24.0}] $y_n0 $inner $y_n0
 set x_n8 [expr {$loop_x - 2.0}]
 set y_n8 [expr {$loop_y + [dict get $bus_y n8]}]
-wire metal3 $x_n8 $y_n8 [expr {$loop_x + 8.0}] $y_n8
+wire metal3 $x_n8 $y_n8 [expr {$loop_x + 14.0}] $y_n8
 via 2 $x_n8 $y_n8
 wire metal2 $x_n8 $y_n8 $x_n8 -$inner
 via 2 $x_n8 -$inner
 set x_n4 [expr {$loop_x - 1.2}]
 set y_n4 [expr {$loop_y + [dict get $bus_y n4]}]
-wire metal3 $x_n4 $y_n4 [expr {$loop_x + 1.0}] $y_n4
+wire metal3 $x_n4 $y_n4 [expr {$loop_x + 9.0}] $y_n4
 via 2 $x_n4 $y_n4
 wire metal2 $x_n4 $y_n4 $x_n4 $inner
 via 2 $x_n4 $inner
 
 # Loop supplies and mode lines on metal4, out through the gaps of the bottom side
-set x_vss [expr {$loop_x + 5.4}]
-set x_vddm [expr {$loop_x + 6.0}]
-stack $x_vss [expr {$loop_y + $y_lvss}]
-wire metal4 $x_vss [expr {$loop_y + $y_lvss}] $x_vss [expr {$y_vss - $site_base}]
-stack $x_vss [expr {$y_vss - $site_base}]
-stack $x_vddm [expr {$loop_y + $y_lvddm}]
-wire metal4 $x_vddm [expr {$loop_y + $y_lvddm}] $x_vddm [expr {$y_vddm - $site_base}]
-stack $x_vddm [expr {$y_vddm - $site_base}]
-set x_mode [expr {$loop_x + 18.5}]
-set x_mode_b [expr {$loop_x + 19.1}]
+set out_vss -6.9
+set out_vddm -6.3
+foreach {net x_local y_local ring out_x} [list VSS -3.6 $y_lvss $y_vss $out_vss VDDM -3.0 $y_lvddm $y_vddm $out_vddm] {
+    set x [expr {$loop_x + $x_local}]
+    set y [expr {$loop_y + $y_local}]
+    stack $x $y
+    wire metal4 $x $y $out_x $y
+    wire metal4 $out_x $y $out_x [expr {$ring - $site_base}]
+    stack $out_x [expr {$ring - $site_base}]
+}
+set x_mode 6.2
+set x_mode_b 6.8
 set port_y [expr {-$site_base - 1.0}]
 foreach {net x} [list mode $x_mode mode_b $x_mode_b] {
     set y [expr {$loop_y + [dict get $bus_y $net]}]
+    wire metal3 [expr {$loop_x + 10.0}] $y $x $y
     via 3 $x $y
     wire metal4 $x $y $x $port_y
 }
