@@ -26,7 +26,6 @@ set shift 2.4    ;# helix offset from the site centre
 set track 1.0    ;# channel track pitch
 set inner 19.0   ;# innermost track from the centre
 set gap 1.0      ;# outermost track to the site edge
-set tap_distance 0
 
 set root [file normalize [file dirname [info script]]/..]
 set out $root/build/layout
