@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all setup netlists rtl layout test reading signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Install the Python packages and look for the tools
 setup:
