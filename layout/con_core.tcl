@@ -23,7 +23,7 @@ array set pad {
 set pitch 13.0   ;# site to site along a side
 set step 1.6     ;# helix step of the channel along a side
 set shift 2.4    ;# helix offset from the site centre
-set track 1.0    ;# channel track pitch
+set track 1.6    ;# channel track pitch
 set inner 19.0   ;# innermost track from the centre
 set gap 1.0      ;# outermost track to the site edge
 
@@ -145,7 +145,7 @@ set y_mgap0 [expr {$y_vss + 0.8 + max([h ring_n], [h chord_n], [h link_n] + 0.6)
 set y_mgap1 [expr {$y_mgap0 + 0.9}]
 set y_vddm [expr {$y_mgap1 + max([h ring_p], [h chord_p], [h link_p] + 0.7) + 0.7}]
 set y_bus [expr {$y_vddm + 1.1}]
-set y_pad [expr {$y_bus + 1.1}]
+set y_pad [expr {$y_bus + 1.6}]
 set site_height [expr {$y_pad + 0.9}]
 
 # Rails with their ties
@@ -248,15 +248,14 @@ via 2 $x_shield $y_vddm
 rect metal2 [expr {$x_shield - 0.2}] [expr {$y_vddm - 0.2}] [expr {$x_shield + 0.2}] [expr {$y_vddm + 0.2}]
 wire metal3 $x_shield $y_vddm $x_shield [expr {$y_pad + 0.55}]
 
-# --- Mode loop: six loop inverters and the two mode gates, one row ---
-load con_loop -force
+# --- Mode loop: two rows, one where n0 and n8 meet, one where n4 and n0 meet ---
 set y_lvss 0.3
 set y_ngap0 2.0
 set y_ngap1 3.2
 set y_lvddm 4.8
-# Buses 1 um apart, so that their coupling stays small against the node load
-set bus_y [dict create n0 5.8 n8 6.8 n4 7.8 l3 8.8 p1 9.8 p2 10.8 l5 11.8 mode 12.8 mode_b 13.8]
-set taps [dict create]
+set y_lgate [expr {($y_ngap0 + $y_ngap1) / 2.0}]
+set loop_pitch 3.8
+set gate_pitch 2.6
 
 proc to_bus {net x y} {
     global bus_y taps
@@ -279,8 +278,8 @@ proc loop_inverter {name x in out} {
     rect poly $x [expr {$yg - 0.15}] [expr {$x + 0.55}] [expr {$yg + 0.15}]
     polycontact [expr {$x + 0.55}] $yg
     column [drain loop_p $x] [expr {$yl - 0.1}] [expr {$yu + 0.1}]
-    to_bus $in [expr {$x + 0.55}] $yg
-    to_bus $out [drain loop_p $x] $yg
+    if {$in ne ""} { to_bus $in [expr {$x + 0.55}] $yg }
+    if {$out ne ""} { to_bus $out [drain loop_p $x] $yg }
 
     set ybu [expr {$y_ngap1 + [h loop_ps] / 2.0}]
     set ybl [expr {$y_ngap0 - [h loop_ns] / 2.0}]
@@ -338,28 +337,68 @@ proc mode_gate {name x a b gate_p gate_n} {
     to_bus $gate_n [expr {$x + 1.4}] $ybot
 }
 
-loop_inverter x5 0.0 p1 p2
-loop_inverter x6 4.0 p2 l5
-mode_gate s2 8.0 l5 n4 mode_b mode
-mode_gate s1 10.6 l3 n4 mode mode_b
-loop_inverter x2 13.2 n8 l3
-loop_inverter x4 17.2 n8 p1
-loop_inverter x3 21.2 n4 n0
-loop_inverter x1 25.2 n0 n8
-
-set loop_left -4.0
-set loop_right 28.4
-rect metal1 $loop_left [expr {$y_lvss - 0.3}] $loop_right [expr {$y_lvss + 0.3}]
-rect metal1 $loop_left [expr {$y_lvddm - 0.3}] $loop_right [expr {$y_lvddm + 0.3}]
-tie p [expr {$loop_left + 0.5}] [expr {$loop_right - 0.5}] $y_lvss
-tie n [expr {$loop_left + 0.5}] [expr {$loop_right - 0.5}] $y_lvddm
-rect nwell $loop_left [expr {$y_ngap1 - 0.45}] $loop_right [expr {$y_lvddm + 0.6}]
-
-# Buses, each from its first to its last tap
-dict for {net xs} $taps {
-    set y [dict get $bus_y $net]
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+# Close a loop row: rails with ties, well, supply stacks and the buses
+# Each bus runs from its first to its last tap, or further where the top level joins it.
+proc loop_rails {left right} {
+    global y_lvss y_lvddm y_ngap1 bus_y taps bus_end
+    rect metal1 $left [expr {$y_lvss - 0.3}] $right [expr {$y_lvss + 0.3}]
+    rect metal1 $left [expr {$y_lvddm - 0.3}] $right [expr {$y_lvddm + 0.3}]
+    tie p [expr {$left + 0.5}] [expr {$right - 0.5}] $y_lvss
+    tie n [expr {$left + 0.5}] [expr {$right - 0.5}] $y_lvddm
+    rect nwell $left [expr {$y_ngap1 - 0.45}] $right [expr {$y_lvddm + 0.6}]
+    dict for {net xs} $taps {
+        if {[dict exists $bus_end $net]} { lappend xs [dict get $bus_end $net] }
+        set y [dict get $bus_y $net]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+    }
 }
+
+# Row at the n0 and n8 crossing: x4, x2 and x1 drop straight onto the n8 track below
+load con_loop_n8 -force
+set bus_y [dict create n8 -1.2 n0 -1.2 l3 7.2 p1 6.0]
+set bus_end [dict create]
+set taps [dict create]
+loop_inverter x4 0.0 "" p1
+loop_inverter x2 $loop_pitch "" l3
+loop_inverter x1 [expr {2 * $loop_pitch}] "" ""
+set n8_drops [list 0.55 [expr {$loop_pitch + 0.55}] [drain loop_p [expr {2 * $loop_pitch}]]]
+set n0_drop [expr {2 * $loop_pitch + 0.55}]
+foreach x [concat $n8_drops $n0_drop] {
+    via 1 $x $y_lgate
+    wire metal2 $x $y_lgate $x 0.0
+}
+set taps [dict remove $taps n8 n0]
+dict set bus_end l3 12.5
+dict set bus_end p1 13.5
+loop_rails -2.0 [expr {3 * $loop_pitch - 0.4}]
+stack -1.0 $y_lvss
+stack -1.6 $y_lvddm
+
+# Row at the n4 and n0 crossing: x5 and x6 finish the five-loop, then s2, s1 and x3
+# The buses sit below the row, toward the row at the n8 track.
+load con_loop_n4 -force
+set bus_y [dict create n4 -1.0 n0 -2.0 p2 -3.0 l5 -4.0 mode -5.0 mode_b -6.0 l3 -7.0 p1 -8.0]
+set bus_end [dict create]
+set taps [dict create]
+loop_inverter x5 0.0 p1 p2
+loop_inverter x6 $loop_pitch p2 l5
+set x_s2 [expr {2 * $loop_pitch}]
+set x_s1 [expr {$x_s2 + $gate_pitch}]
+set x_x3 [expr {$x_s1 + $gate_pitch}]
+mode_gate s2 $x_s2 l5 n4 mode_b mode
+mode_gate s1 $x_s1 l3 n4 mode mode_b
+loop_inverter x3 $x_x3 n4 n0
+set row_right [expr {$x_x3 + 3.2}]
+dict set bus_end n0 17.0
+dict set bus_end mode 4.2
+dict set bus_end mode_b 4.8
+dict set bus_end l3 -2.5
+dict set bus_end p1 -1.5
+loop_rails -2.0 $row_right
+stack -1.0 $y_lvss
+stack -1.6 $y_lvddm
+set n4_tap [expr {$x_x3 + 0.55}]
+set n0_tap [drain loop_p $x_x3]
 
 # --- Top: sites on a square ring, channel, rails, mode loop and ports ---
 load con_core -force
@@ -447,45 +486,61 @@ for {set k 0} {$k < 12} {incr k} {
     qwire $q metal3 $x $y [expr {$x - $length}] $y
 }
 
-# Mode loop in the triangle n0, n8, n4
-set loop_x -10.6
-set loop_y -7.0
-getcell con_loop child 0 0 parent $loop_x $loop_y
-identify loop
+# Mode loop rows in the triangle n0, n8, n4
+set n8_row_x -13.0
+set n8_row_y -18.2
+getcell con_loop_n8 child 0 0 parent $n8_row_x $n8_row_y
+identify loop_n8
+set n4_row_x 2.0
+set n4_row_y 8.0
+getcell con_loop_n4 child 0 0 parent $n4_row_x $n4_row_y
+identify loop_n4
 
-# Node spokes to the innermost track of each arc
-set y_n0 [expr {$loop_y + [dict get $bus_y n0]}]
-wire metal3 [expr {$loop_x + 24.0}] $y_n0 $inner $y_n0
-set x_n8 [expr {$loop_x - 2.0}]
-set y_n8 [expr {$loop_y + [dict get $bus_y n8]}]
-wire metal3 $x_n8 $y_n8 [expr {$loop_x + 14.0}] $y_n8
-via 2 $x_n8 $y_n8
-wire metal2 $x_n8 $y_n8 $x_n8 -$inner
-via 2 $x_n8 -$inner
-set x_n4 [expr {$loop_x - 1.2}]
-set y_n4 [expr {$loop_y + [dict get $bus_y n4]}]
-wire metal3 $x_n4 $y_n4 [expr {$loop_x + 9.0}] $y_n4
-via 2 $x_n4 $y_n4
-wire metal2 $x_n4 $y_n4 $x_n4 $inner
-via 2 $x_n4 $inner
+# Drop n8 onto its innermost track, and reach n0 on its outermost track below it
+foreach x $n8_drops {
+    set x [expr {$n8_row_x + $x}]
+    wire metal2 $x $n8_row_y $x -[depth 4]
+    via 2 $x -[depth 4]
+}
+set x [expr {$n8_row_x + $n0_drop}]
+wire metal2 $x $n8_row_y $x -[depth 0]
+via 2 $x -[depth 0]
 
-# Loop supplies and mode lines on metal4, out through the gaps of the bottom side
-set out_vss -6.9
-set out_vddm -6.3
-foreach {net x_local y_local ring out_x} [list VSS -3.6 $y_lvss $y_vss $out_vss VDDM -3.0 $y_lvddm $y_vddm $out_vddm] {
-    set x [expr {$loop_x + $x_local}]
-    set y [expr {$loop_y + $y_local}]
-    stack $x $y
+# Join n4 on its outermost track across the right side of the channel
+set y [expr {$n4_row_y + [dict get $bus_y n4]}]
+set x [expr {$n4_row_x + $n4_tap}]
+wire metal2 $x $y [depth 0] $y
+via 2 [depth 0] $y
+
+# Carry l3 and p1 from the n8 row up to the n4 row
+foreach {net x_local y_low} [list l3 -2.5 -11.0 p1 -1.5 -12.2] {
+    set x [expr {$n4_row_x + $x_local}]
+    set y [expr {$n4_row_y + [dict get $bus_y $net]}]
+    via 2 $x $y
+    wire metal2 $x $y $x $y_low
+    via 2 $x $y_low
+}
+
+# Loop supplies on metal4, out through the gaps next to site 0 and site 4
+foreach {ring x y out_x} [list $y_vss -14.0 -17.9 -6.9 $y_vddm -14.6 -13.4 -6.3] {
     wire metal4 $x $y $out_x $y
     wire metal4 $out_x $y $out_x [expr {$ring - $site_base}]
     stack $out_x [expr {$ring - $site_base}]
 }
+foreach {ring y side_x out_y} [list $y_vss 8.3 18.0 -6.9 $y_vddm 12.8 18.6 -6.3] {
+    set x [expr {$n4_row_x - ($ring == $y_vss ? 1.0 : 1.6)}]
+    wire metal4 $x $y $side_x $y
+    wire metal4 $side_x $y $side_x $out_y
+    wire metal4 $side_x $out_y [expr {$site_base - $ring}] $out_y
+    stack [expr {$site_base - $ring}] $out_y
+}
+
+# Mode lines on metal4, out through the gap next to site 1
 set x_mode 6.2
 set x_mode_b 6.8
 set port_y [expr {-$site_base - 1.0}]
 foreach {net x} [list mode $x_mode mode_b $x_mode_b] {
-    set y [expr {$loop_y + [dict get $bus_y $net]}]
-    wire metal3 [expr {$loop_x + 10.0}] $y $x $y
+    set y [expr {$n4_row_y + [dict get $bus_y $net]}]
     via 3 $x $y
     wire metal4 $x $y $x $port_y
 }
