@@ -560,6 +560,14 @@ for {set k 0} {$k < 12} {incr k} {
     paint metal2
     pin t$k metal2 $x $y [expr {$k + 1}] signal
 }
+
+# Name the node nets on their channel drops
+for {set k 0} {$k < 12} {incr k} {
+    set q [expr {$k / 3}]
+    lassign [turn $q [expr {($k % 3 - 1) * $pitch + $pin_node}] [expr {-($site_edge + $outer) / 2.0}]] x y
+    box values $x $y $x $y
+    label n$k c metal2
+}
 pin mode metal4 $x_mode $port_y 13 signal
 pin mode_b metal4 $x_mode_b $port_y 14 signal
 set r [expr {$site_base - $y_vddm}]
