@@ -53,7 +53,7 @@ proc wire {layer x1 y1 x2 y2 {width 0.3}} {
 
 # Paint a via with 0.05 um of metal around its cut
 proc via {n x y} {
-    set metals {metal1 metal2 metal3 metal4}
+    set metals {metal1 metal2 metal3 metal4 metal5}
     rect [lindex $metals [expr {$n - 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect [lindex $metals $n] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -67,6 +67,11 @@ proc stack {x y} {
     via 3 $x $y
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Paint a square pad of 0.4 um, the least for the minimum area of metal2 to metal5
+proc pad {layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # Paint a poly contact
@@ -314,7 +319,9 @@ proc loop_inverter {name x in out} {
 }
 
 # Mode gate: both channels between the same two columns
-proc mode_gate {name x a b gate_p gate_n} {
+# The gate contacts go to the side away from the n4 column, and a column whose
+# net is empty is joined by the caller.
+proc mode_gate {name x a b gate_p gate_n side} {
     global y_ngap0 y_ngap1
     set yu [expr {$y_ngap1 + [h tg_p] / 2.0}]
     set yl [expr {$y_ngap0 - [h tg_n] / 2.0}]
@@ -323,18 +330,20 @@ proc mode_gate {name x a b gate_p gate_n} {
     column [drain tg_p $x] [expr {$yl - 0.1}] [expr {$yu + 0.1}]
     column [source tg_p $x] [expr {$yl - 0.1}] [expr {$yu + 0.1}]
     set yg [expr {($y_ngap0 + $y_ngap1) / 2.0}]
-    to_bus $a [drain tg_p $x] $yg
-    to_bus $b [source tg_p $x] $yg
+    if {$a ne ""} { to_bus $a [drain tg_p $x] $yg }
+    if {$b ne ""} { to_bus $b [source tg_p $x] $yg }
     set ytop [expr {$y_ngap1 + 0.65}]
+    set xtop [expr {$x + $side * 0.85}]
     rect poly [expr {$x - 0.065}] $yu [expr {$x + 0.065}] [expr {$ytop + 0.15}]
-    rect poly $x [expr {$ytop - 0.15}] [expr {$x + 0.85}] [expr {$ytop + 0.15}]
-    polycontact [expr {$x + 0.85}] $ytop
-    to_bus $gate_p [expr {$x + 0.85}] $ytop
+    rect poly $x [expr {$ytop - 0.15}] $xtop [expr {$ytop + 0.15}]
+    polycontact $xtop $ytop
+    to_bus $gate_p $xtop $ytop
     set ybot [expr {$y_ngap0 - 0.6}]
+    set xbot [expr {$x + $side * 1.4}]
     rect poly [expr {$x - 0.065}] [expr {$ybot - 0.15}] [expr {$x + 0.065}] $yl
-    rect poly $x [expr {$ybot - 0.15}] [expr {$x + 1.4}] [expr {$ybot + 0.15}]
-    polycontact [expr {$x + 1.4}] $ybot
-    to_bus $gate_n [expr {$x + 1.4}] $ybot
+    rect poly $x [expr {$ybot - 0.15}] $xbot [expr {$ybot + 0.15}]
+    polycontact $xbot $ybot
+    to_bus $gate_n $xbot $ybot
 }
 
 # Close a loop row: rails with ties, well, supply stacks and the buses
@@ -375,20 +384,33 @@ stack -1.0 $y_lvss
 stack -1.6 $y_lvddm
 
 # Row at the n4 and n0 crossing: x5 and x6 finish the five-loop, then s2, s1 and x3
-# The buses sit below the row, toward the row at the n8 track.
+# The buses sit below the row, toward the row at the n8 track. n4 has no bus: the
+# two gates face each other with their n4 columns, and one strap in the gap row
+# joins them to the gate of x3 and to the exit at the row end.
 load con_loop_n4 -force
-set bus_y [dict create n4 -1.0 n0 -2.0 p2 -3.0 l5 -4.0 mode -5.0 mode_b -6.0 l3 -7.0 p1 -8.0]
+set bus_y [dict create n0 -2.0 p2 -3.0 l5 -4.0 mode -5.0 mode_b -6.0 l3 -7.0 p1 -8.0]
 set bus_end [dict create]
 set taps [dict create]
 loop_inverter x5 0.0 p1 p2
 loop_inverter x6 $loop_pitch p2 l5
-set x_s2 [expr {2 * $loop_pitch}]
-set x_s1 [expr {$x_s2 + $gate_pitch}]
+set x_s2 [expr {2 * $loop_pitch + 1.0}]
+set x_s1 [expr {$x_s2 + 1.2}]
 set x_x3 [expr {$x_s1 + $gate_pitch}]
-mode_gate s2 $x_s2 l5 n4 mode_b mode
-mode_gate s1 $x_s1 l3 n4 mode mode_b
-loop_inverter x3 $x_x3 n4 n0
+mode_gate s2 $x_s2 l5 "" mode_b mode -1
+mode_gate s1 $x_s1 "" l3 mode mode_b 1
+loop_inverter x3 $x_x3 "" n0
 set row_right [expr {$x_x3 + 3.2}]
+rect metal1 [source tg_p $x_s2] [expr {$y_lgate - 0.13}] [drain tg_p $x_s1] [expr {$y_lgate + 0.13}]
+set n4_exit [expr {$row_right - 0.4}]
+foreach x [list [drain tg_p $x_s1] [expr {$x_x3 + 0.55}]] {
+    via 1 $x $y_lgate
+    via 2 $x $y_lgate
+    rect metal2 [expr {$x - 0.15}] [expr {$y_lgate - 0.25}] [expr {$x + 0.15}] [expr {$y_lgate + 0.25}]
+}
+wire metal3 [drain tg_p $x_s1] $y_lgate $n4_exit $y_lgate
+via 3 $n4_exit $y_lgate
+via 4 $n4_exit $y_lgate
+pad metal4 $n4_exit $y_lgate
 dict set bus_end n0 17.0
 dict set bus_end mode 4.2
 dict set bus_end mode_b 4.8
@@ -397,8 +419,6 @@ dict set bus_end p1 -1.5
 loop_rails -2.0 $row_right
 stack -1.0 $y_lvss
 stack -1.6 $y_lvddm
-set n4_tap [expr {$x_x3 + 0.55}]
-set n0_tap [drain loop_p $x_x3]
 
 # --- Top: sites on a square ring, channel, rails, mode loop and ports ---
 load con_core -force
@@ -492,7 +512,7 @@ set n8_row_y -18.2
 getcell con_loop_n8 child 0 0 parent $n8_row_x $n8_row_y
 identify loop_n8
 set n4_row_x 2.0
-set n4_row_y 8.0
+set n4_row_y 7.4
 getcell con_loop_n4 child 0 0 parent $n4_row_x $n4_row_y
 identify loop_n4
 
@@ -507,10 +527,13 @@ wire metal2 $x $n8_row_y $x -[depth 0]
 via 2 $x -[depth 0]
 
 # Join n4 on its outermost track across the right side of the channel
-set y [expr {$n4_row_y + [dict get $bus_y n4]}]
-set x [expr {$n4_row_x + $n4_tap}]
-wire metal2 $x $y [depth 0] $y
-via 2 [depth 0] $y
+# Metal5 keeps the crossing clear of the channel, the loop supplies and the mode
+# lines. It passes the innermost track where n0 has left it and n1 not yet come.
+set y [expr {$n4_row_y + $y_lgate}]
+wire metal5 [expr {$n4_row_x + $n4_exit}] $y [depth 0] $y
+via 4 [depth 0] $y
+via 3 [depth 0] $y
+pad metal4 [depth 0] $y
 
 # Carry l3 and p1 from the n8 row up to the n4 row
 foreach {net x_local y_low} [list l3 -2.5 -11.0 p1 -1.5 -12.2] {
@@ -527,7 +550,7 @@ foreach {ring x y out_x} [list $y_vss -14.0 -17.9 -6.9 $y_vddm -14.6 -13.4 -6.3]
     wire metal4 $out_x $y $out_x [expr {$ring - $site_base}]
     stack $out_x [expr {$ring - $site_base}]
 }
-foreach {ring y side_x out_y} [list $y_vss 8.3 18.0 -6.9 $y_vddm 12.8 18.6 -6.3] {
+foreach {ring y side_x out_y} [list $y_vss [expr {$n4_row_y + $y_lvss}] 18.0 -6.9 $y_vddm [expr {$n4_row_y + $y_lvddm}] 18.6 -6.3] {
     set x [expr {$n4_row_x - ($ring == $y_vss ? 1.0 : 1.6)}]
     wire metal4 $x $y $side_x $y
     wire metal4 $side_x $y $side_x $out_y
