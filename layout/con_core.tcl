@@ -372,10 +372,12 @@ loop_inverter x2 $loop_pitch "" l3
 loop_inverter x1 [expr {2 * $loop_pitch}] "" ""
 set n8_drops [list 0.55 [expr {$loop_pitch + 0.55}] [drain loop_p [expr {2 * $loop_pitch}]]]
 set n0_drop [expr {2 * $loop_pitch + 0.55}]
-foreach x [concat $n8_drops $n0_drop] {
+foreach x $n8_drops {
     via 1 $x $y_lgate
     wire metal2 $x $y_lgate $x 0.0
 }
+for {set n 1} {$n <= 4} {incr n} { via $n $n0_drop $y_lgate }
+foreach layer {metal2 metal3 metal4} { pad $layer $n0_drop $y_lgate }
 set taps [dict remove $taps n8 n0]
 dict set bus_end l3 12.5
 dict set bus_end p1 13.5
@@ -522,9 +524,12 @@ foreach x $n8_drops {
     wire metal2 $x $n8_row_y $x -[depth 4]
     via 2 $x -[depth 4]
 }
+# n0 goes down on metal5, well above the n8 track and the other tracks it crosses
 set x [expr {$n8_row_x + $n0_drop}]
-wire metal2 $x $n8_row_y $x -[depth 0]
-via 2 $x -[depth 0]
+wire metal5 $x [expr {$n8_row_y + $y_lgate}] $x -[depth 0]
+via 4 $x -[depth 0]
+via 3 $x -[depth 0]
+pad metal4 $x -[depth 0]
 
 # Join n4 on its outermost track across the right side of the channel
 # Metal5 keeps the crossing clear of the channel, the loop supplies and the mode
