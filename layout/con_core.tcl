@@ -12,12 +12,13 @@ array set size {
     tg_p    {0.15 0.13}  tg_n    {0.15 0.13}
 }
 
-# Extra wire on each node net, um of Metal3 in the pad row of its site
-# Three kinds of site follow from the quarter-turn symmetry, and the mode loop
-# adds its own wire to n0, n4 and n8, so each node has its own length.
+# Extra wire on each node net, um of Metal3 in the two pad rows of its site
+# The mode loop loads n0, n4 and n8 with its own devices and wire, and the tap
+# step is best with n4 lighter than the plain nodes, so every other node gets a pad.
 array set pad {
-    0 0  1 0  2 0  3 0  4 0  5 0  6 0  7 0  8 0  9 0  10 0  11 0
+    0 7.6  1 13.8  2 13.8  3 13.8  4 0  5 13.8  6 13.8  7 13.8  8 8.2  9 13.8  10 13.8  11 13.8
 }
+set pad_row 8.5
 
 # Ring and channel plan (um)
 set pitch 13.0   ;# site to site along a side
@@ -151,7 +152,8 @@ set y_mgap1 [expr {$y_mgap0 + 0.9}]
 set y_vddm [expr {$y_mgap1 + max([h ring_p], [h chord_p], [h link_p] + 0.7) + 0.7}]
 set y_bus [expr {$y_vddm + 1.1}]
 set y_pad [expr {$y_bus + 1.6}]
-set site_height [expr {$y_pad + 0.9}]
+set y_pad2 [expr {$y_pad + 1.1}]
+set site_height [expr {$y_pad2 + 0.9}]
 
 # Rails with their ties
 foreach {y kind} [list $y_vdd n $y_vss p $y_vddm n] {
@@ -243,15 +245,15 @@ foreach x [list $pin_link $pin_chord $pin_ring $pin_node] {
     rect metal2 [expr {$x - 0.15}] [expr {$site_height - 0.3}] [expr {$x + 0.15}] $site_height
 }
 
-# Pad row: the node pad runs between two VDDM shields
+# Pad rows: each node pad runs between two VDDM shields
 set x_shield [expr {-$half + 0.3}]
-foreach y [list [expr {$y_pad - 0.55}] [expr {$y_pad + 0.55}]] {
+foreach y [list [expr {$y_pad - 0.55}] [expr {$y_pad + 0.55}] [expr {$y_pad2 + 0.55}]] {
     rect metal3 $x_shield [expr {$y - 0.15}] [expr {$half - 0.3}] [expr {$y + 0.15}]
 }
 via 1 $x_shield $y_vddm
 via 2 $x_shield $y_vddm
 rect metal2 [expr {$x_shield - 0.2}] [expr {$y_vddm - 0.2}] [expr {$x_shield + 0.2}] [expr {$y_vddm + 0.2}]
-wire metal3 $x_shield $y_vddm $x_shield [expr {$y_pad + 0.55}]
+wire metal3 $x_shield $y_vddm $x_shield [expr {$y_pad2 + 0.55}]
 
 # --- Mode loop: two rows, one where n0 and n8 meet, one where n4 and n0 meet ---
 set y_lvss 0.3
@@ -497,15 +499,19 @@ foreach y [list $y_vdd $y_vss $y_vddm] {
     }
 }
 
-# Node pads, each in the pad row of its own site
+# Node pads in the pad rows of its own site, the first row filled first
 for {set k 0} {$k < 12} {incr k} {
-    set length $pad($k)
-    if {$length <= 0} continue
     set q [expr {$k / 3}]
     set x [expr {($k % 3 - 1) * $pitch + $pin_node}]
-    set y [expr {-$site_base + $y_pad}]
-    qvia $q 2 $x $y
-    qwire $q metal3 $x $y [expr {$x - $length}] $y
+    set rest $pad($k)
+    foreach y_row [list $y_pad $y_pad2] {
+        set length [expr {min($rest, $pad_row)}]
+        set rest [expr {$rest - $length}]
+        if {$length <= 0} continue
+        set y [expr {-$site_base + $y_row}]
+        qvia $q 2 $x $y
+        qwire $q metal3 $x $y [expr {$x - $length}] $y
+    }
 }
 
 # Mode loop rows in the triangle n0, n8, n4
