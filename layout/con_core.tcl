@@ -16,7 +16,7 @@ array set size {
 # The mode loop loads n0, n4 and n8 with its own devices and wire, and the tap
 # step is best with n4 lighter than the plain nodes, so every other node gets a pad.
 array set pad {
-    0 7.6  1 13.8  2 13.8  3 13.8  4 0  5 13.8  6 13.8  7 13.8  8 8.2  9 13.8  10 13.8  11 13.8
+    0 7.6  1 13.8  2 13.8  3 13.8  4 0.8  5 13.8  6 13.8  7 13.8  8 8.2  9 13.8  10 13.8  11 13.8
 }
 set pad_row 8.5
 
