@@ -8,7 +8,7 @@
 + done err tout scan_out VDD VSS
 
 * Oscillator, header, tap buffers and prescaler
-Xanalog en mode mode_b t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 VDD VSS frecon_analog
+Xanalog en mode_d t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 VDD VSS frecon_analog
 
 * First rank on the taps and prescaler state
 Xrank clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1
@@ -17,12 +17,6 @@ Xrank clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1
 * Buffer q from s1 for the counters
 Xq q s1 VDD VSS sg13g2_buf_1 $ light load on s1, one counter clock net
 Xw_q q VSS cparasitic c=5f
-
-* Drive the mode gates through kit cells
-Xmode mode mode_d VDD VSS sg13g2_buf_1 $ drives the gates of the two mode TGs
-Xmode_b mode_b mode_d VDD VSS sg13g2_inv_1 $ drives the gates of the two mode TGs
-Xw_mode mode VSS cparasitic c=5f
-Xw_mode_b mode_b VSS cparasitic c=5f
 
 * Bridge the controller inputs
 * The threshold follows the corner's supply through the global vdd parameter.

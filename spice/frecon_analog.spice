@@ -4,8 +4,14 @@
 .include con_mesh.spice
 .include tspc_div4.spice
 
-.subckt frecon_analog en mode mode_b t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
+.subckt frecon_analog en mode_in t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
 + s0 s1 h0 h1 VDD VSS
+
+* mode lines to the two mode gates
+Xmode mode mode_in VDD VSS sg13g2_buf_1
+Xmode_b mode_b mode_in VDD VSS sg13g2_inv_1
+Xw_mode mode VSS cparasitic c=5f $ 25 um to the core's edge
+Xw_mode_b mode_b VSS cparasitic c=5f $ 25 um to the core's edge
 
 * mesh supply
 Xhdr en VDD VDDM VSS hdr
