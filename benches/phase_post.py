@@ -10,8 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import mesh
 from meas.wave import read_wrdata, signal
 
-SETTLE = 6e-9
-M5_AT = 14e-9
+# Windows open 7.5 ns after enable, against 5.2 ns for the slowest start (ss_cold), and
+# 3 ns after the mode change, which settles within one period. Keep EN_AT and M5_AT
+# equal to the deck's sources.
+EN_AT = 1e-9
+START_SETTLE = 7.5e-9
+M5_AT = 15e-9
+MODE_SETTLE = 3e-9
 
 
 def main():
@@ -19,7 +24,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, vectors = read_wrdata(folder / "phase.dat")
     taps = [signal(vectors, f"t{k}") for k in range(mesh.TAPS)]
-    for mode, start, stop in (("m3", SETTLE, M5_AT), ("m5", M5_AT + SETTLE, time[-1])):
+    for mode, start, stop in (("m3", EN_AT + START_SETTLE, M5_AT), ("m5", M5_AT + MODE_SETTLE, time[-1])):
         print(f"phase: mode {mode}, whole periods from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
         fundamental = mesh.tap_lags(time, taps, vdd / 2, start, stop, "fundamental")
         rising = mesh.tap_lags(time, taps, vdd / 2, start, stop, "rise")
