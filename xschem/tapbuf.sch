@@ -8,35 +8,35 @@ C {ipin.sym} -300 -200 0 0 {name=p1 lab=A}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=Y}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M2 l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M2 l=0.4u w=2.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.816p as=0.816p pd=5.48u ps=5.48u}
+ad=0.918p as=0.918p pd=6.08u ps=6.08u}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=mid}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=A}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
-T {P/N 3 at L 0.3 for equal edges} 60 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {P/N 3 at L 0.4 for equal edges} 60 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.4u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.272p as=0.272p pd=2.28u ps=2.28u}
+ad=0.306p as=0.306p pd=2.48u ps=2.48u}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} 20 130 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} -20 100 0 0 {name=l7 lab=A}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
-T {large input, its threshold offset dominates the tap phase error} 60 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {L 0.4 halves the spread of L and of its threshold, which set the rising-edge error} 60 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.544p as=0.544p pd=3.88u ps=3.88u}
+ad=0.816p as=0.816p pd=5.48u ps=5.48u}
 C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 320 -70 0 1 {name=l10 lab=Y}
 C {lab_pin.sym} 280 -100 0 0 {name=l11 lab=mid}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=VDD}
-T {drives a DFF and a TSPC clock copy} 360 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1.5x, a faster edge into the DFF and TSPC copy, less delay to mismatch} 360 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+ad=0.51p as=0.51p pd=3.68u ps=3.68u}
 C {lab_pin.sym} 320 70 0 1 {name=l13 lab=Y}
 C {lab_pin.sym} 320 130 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 280 100 0 0 {name=l15 lab=mid}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=VSS}
-T {drives a DFF and a TSPC clock copy} 360 80 0 0 0.2 0.2 {}
+T {1.5x, a faster edge into the DFF and TSPC copy, less delay to mismatch} 360 80 0 0 0.2 0.2 {}

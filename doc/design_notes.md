@@ -55,6 +55,77 @@ m5 and 3.84 deg in m3, and the other 47 samples of the phase bench stayed within
 stage and the node load carry most of the mismatch. This is the first recorded attempt
 at the row; sizing for ss_cold belongs to the corner and mismatch work.
 
+## Tap buffers and margin
+
+The phase and current rows had no margin on the schematic: phase_m5 4.21 deg at
+ss_cold (sample 7), and 1.989 mA at tt. Sizing aimed at 3.5 deg at every corner,
+1.8 mA at tt (1.75 mA to leave room for the drawn core) and 0.6 GHz at ss_hot. Each
+attempt below was run with `signoff sim signoff/frecon.toml phase --corner ss_cold -j 4`
+(12 mismatch seeds), then `freq` at tt and ss_hot and `supply` at tt, all on the
+schematic with estimated wire loads.
+
+**The rising edge of the taps set the phase rows, through the tap buffer.** A buffer
+takes about 56 deg of a period from node to tap at every corner, so a 2% spread of its
+delay is 1.1 deg a tap. The kit's mismatch model spreads L by 2 nm and the threshold by
+3.9 mV um (NMOS) over the root of the gate area, so the second stage at L 0.13 um
+(1.0/0.13 and 1.6/0.13 um) had the largest delay spread, and the first stage's
+threshold offset moved the rising edge against the falling one. The first stage is
+now NMOS 0.9/0.4 um and PMOS 2.7/0.4 um, the same gate area as a 1.5 times wider
+stage at L 0.3 um but with half the relative spread of L, and the second stage is 1.5
+times wider (1.5/0.13 and 2.4/0.13 um). The ring and chord inverters are 4% narrower
+(ring 1.15/4.22 um, chord 0.58/2.11 um, L 0.22 um) to pay for the larger input.
+
+| attempt | phase_m5, phase_m3 at ss_cold (deg) | tt m3, m5 (GHz) | ss_hot m3, m5 (GHz) | supply at tt (mA) |
+|---|---|---|---|---|
+| 1, as landed | 4.21, 3.84 | 1.066, 1.061 | 0.659, 0.656 | 1.989 |
+| 2, buffer 1.2/3.6 um at L 0.3, second stage 2.0/3.2 um | 3.34, 2.95 | 0.986, 0.982 | 0.612, 0.609 | 2.078 |
+| 2a, as 2 with the first stage at L 0.2 and the mesh 9% narrower | 3.82, 3.45 | not run | not run | not run |
+| 2b, first stage 0.9/2.7 um at L 0.4, second 1.5/2.4 um | 3.53, 3.15 | 1.004, 1.000 | 0.623, 0.620 | 2.025 |
+| 3, as 2b with the mesh 4% narrower | 3.51, 3.14 | 0.985, 0.981 | 0.611, 0.608 | 1.968 |
+
+Attempt 2 met the phase target but broke the 2 mA row, because the larger input
+slowed the mesh without lowering its current, and the wider second stage drew more
+crowbar current. Attempt 3 is the one kept. Its phase figures at every corner are:
+
+| corner | phase_m3 (deg), sample | phase_m5 (deg), sample |
+|---|---|---|
+| tt | 2.76, 7 | 3.13, 7 |
+| ss_hot | 2.82, 7 | 3.11, 7 |
+| ss_cold | 3.14, 7 | 3.51, 7 |
+| ff_cold | 2.70, 8 | 2.98, 7 |
+
+The phase target of 3.5 deg is therefore missed by 0.01 deg at ss_cold, and the
+current target of 1.8 mA by 0.17 mA. At tt the supply divides into 1.101 mA for the
+header and mesh, 0.672 mA for the tap buffers and 0.195 mA for the prescaler with its
+copies. Both targets together are out of reach with these levers. With the ss_hot
+floor the mesh must run at 0.975 GHz or more at tt, so 1.8 mA allows 1.85 mA a GHz,
+and the landed design already drew 1.87 mA a GHz. About 0.6 mA a GHz of that is fixed
+by the load that every tap buffer drives (a capture flip-flop and a whole copy of the
+prescaler's clock input, with its own current), and the mesh's node load is mostly
+wire, inverter gates and the buffer input. A lighter clock input on the prescaler, or
+a prescaler fed through its own small buffer from t6, would lower the fixed share, but
+either changes the planned tap load and needs its own review.
+
+**The links carry about 30% of the phase error.** The same 12 seeds were run with the
+link devices at four times the gate area (1.2/0.26 um for both, the same W/L) on
+attempt 2. The draws of every other device stay the same, so the runs pair sample by
+sample (correlation 0.97 over the 144 steps of each mode). The links' spread halves at
+four times the area, so twice the change of each step is their own part at the landed
+size: 0.58 deg rms a step in m3 and 0.55 deg in m5 on the rising edge, and 0.52 and
+0.46 deg on the fundamental, which is 27 to 29% of the variance of the step error. The worst step at ss_cold fell from 3.34 to 2.96 deg
+(m5) and from 2.95 to 2.69 deg (m3). The larger links also slowed the mesh by 4.8%
+(0.935 GHz at tt, 0.582 GHz at ss_hot in m5) at the same 2.08 mA, so they were not
+kept. Links of twice the area would buy about half of that gain for about half the
+loss of speed.
+
+**The phase windows opened before the slowest start had settled.** The m3 window
+opened 5 ns after enable, while the start from enable settles 5.2 ns after it at
+ss_cold. The m3 window now opens 7.5 ns after enable, and the mode changes at 15 ns
+with the m5 window 3 ns later, so the run keeps its 28 ns. Over windows of two periods
+the rising-edge step error of ss_cold sample 7 stays within 0.03 deg from 5.3 ns after
+the start and from the first window that begins after the mode change, and at ss_hot
+likewise. CPU time of the phase bench is about 1.1 minutes a run at each corner.
+
 ## Controller
 
 **Every output bit read 0.6 V in the co-simulation.** rst_n was low from time zero,
