@@ -21,10 +21,10 @@ xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 anal
 .control
 set wr_singlescale
 set wr_vecnames
-save v(t0) @n.xfix.xdut.xcore.xmesh.xs1.xm1.nsg13_lv_nmos[ids] @n.xfix.xdut.xcore.xmesh.xs1.xm2.nsg13_lv_pmos[ids]
+save v(t0) v(t6) v(s0) v(s1) v(h0) v(h1) @n.xfix.xdut.xcore.xmesh.xs1.xm1.nsg13_lv_nmos[ids] @n.xfix.xdut.xcore.xmesh.xs1.xm2.nsg13_lv_pmos[ids]
 + @n.xfix.xdut.xcore.xmesh.xs2.xm1.nsg13_lv_nmos[ids] @n.xfix.xdut.xcore.xmesh.xs2.xm2.nsg13_lv_pmos[ids]
 run
-wrdata freq.dat v(t0) @n.xfix.xdut.xcore.xmesh.xs1.xm1.nsg13_lv_nmos[ids] @n.xfix.xdut.xcore.xmesh.xs1.xm2.nsg13_lv_pmos[ids]
+wrdata freq.dat v(t0) v(t6) v(s0) v(s1) v(h0) v(h1) @n.xfix.xdut.xcore.xmesh.xs1.xm1.nsg13_lv_nmos[ids] @n.xfix.xdut.xcore.xmesh.xs1.xm2.nsg13_lv_pmos[ids]
 + @n.xfix.xdut.xcore.xmesh.xs2.xm1.nsg13_lv_nmos[ids] @n.xfix.xdut.xcore.xmesh.xs2.xm2.nsg13_lv_pmos[ids]
 .endc
 .end
