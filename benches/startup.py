@@ -13,7 +13,8 @@ from meas import mesh
 from meas.wave import read_wrdata, signal
 
 SEEDS = range(1, 21)
-EN_AT = 0.5e-9
+EN_AT = 1e-9
+RAMP = 0.5e-9
 STOP_ENABLE = 13e-9
 STOP_STATE = 10e-9
 SWING = 0.75
@@ -27,7 +28,7 @@ TAPS = [f"t{k}" for k in range(12)]
 
 FIXTURE = """
 .include "{root}/benches/fixture.spice"
-vdd vdd 0 {vdd}
+vdd vdd 0 {supply}
 ven en_src 0 {en}
 ren en_src en 200
 vmode mode_src 0 {mode}
@@ -70,17 +71,22 @@ def ic_lines(state, vdd):
     return "\n".join(lines)
 
 
-def one_start(where, name, mode, state):
+def one_start(where, name, mode, state, longest=None):
     vdd = where["vdd"]
     level = f"{vdd}" if mode == "m5" else "0"
+    # Ramp the supply before enable, as the deck benches do, because a steady supply
+    # gave no operating point at ss_cold
     if state is None:
         en, ic, stop, start = f"pwl(0 0 {EN_AT} 0 {EN_AT + 50e-12} {vdd})", "", STOP_ENABLE, EN_AT
+        supply = f"pwl(0 0 {RAMP} {vdd})"
     else:
         en, ic, stop, start = f"dc {vdd}", ic_lines(state, vdd), STOP_STATE, 0.0
+        supply = f"dc {vdd}"
+    stop = longest or stop
     probes = [f"v({net(node)})" for node in OUTER + INNER] + [f"v({tap})" for tap in TAPS] + [f"v({VDDM})"]
     # Start the given states from their .ic values with no operating point, which at
     # ss_cold failed to converge from some states. Nets not named start at 0 V.
-    body = FIXTURE.format(root=simulate.ROOT, vdd=vdd, en=en, mode=f"dc {level}", ic=ic, stop=stop, name=name,
+    body = FIXTURE.format(root=simulate.ROOT, vdd=vdd, supply=supply, en=en, mode=f"dc {level}", ic=ic, stop=stop, name=name,
                           vectors=" ".join(probes), uic="" if state is None else " uic")
     simulate.run(simulate.deck(where, name, body))
     time, vectors = read_wrdata(where["dir"] / f"{name}.dat")
@@ -105,21 +111,29 @@ def one_start(where, name, mode, state):
 def main():
     where = simulate.corner()
     vdd = where["vdd"]
+    # The crossings run only the start from enable, which is the most symmetric one
+    enable_only = sys.argv[1:] == ["--enable"]
+    if sys.argv[1:] and not enable_only:
+        raise SystemExit(f"startup: unknown arguments {' '.join(sys.argv[1:])}")
     worst, named_worst, named_bad, drops = 0.0, 0.0, 0, []
     for mode in ("m3", "m5"):
         settle, drop = one_start(where, f"enable_{mode}", mode, None)
         drops.append(drop)
         worst = math.nan if math.isnan(settle) or math.isnan(worst) else max(worst, settle)
+        if enable_only:
+            continue
         for seed in SEEDS:
             settle, _ = one_start(where, f"random{seed}_{mode}", mode, random_state(seed, vdd))
             worst = math.nan if math.isnan(settle) or math.isnan(worst) else max(worst, settle)
         for name, state in named_states(vdd).items():
-            settle, _ = one_start(where, f"{name}_{mode}", mode, state)
+            # The named states settle last, so they get the longer run at the 0.61 GHz of ss_hot
+            settle, _ = one_start(where, f"{name}_{mode}", mode, state, STOP_ENABLE)
             named_bad += math.isnan(settle)
             named_worst = math.nan if math.isnan(settle) or math.isnan(named_worst) else max(named_worst, settle)
     print(f"settle_ns = {worst * 1e9:.4f}")
-    print(f"named_unsettled = {named_bad}")
-    print(f"named_settle_ns = {named_worst * 1e9:.4f}")
+    if not enable_only:
+        print(f"named_unsettled = {named_bad}")
+        print(f"named_settle_ns = {named_worst * 1e9:.4f}")
     print(f"header_drop_mv = {max(drops) * 1e3:.3f}")
 
 
