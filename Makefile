@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl test reading signoff clean
+.PHONY: all setup netlists rtl test reading signoff crossings clean
 
 all: netlists rtl
 
@@ -41,6 +41,13 @@ reading: setup all
 
 signoff: all
 	signoff run signoff/frecon.toml
+
+# Run the shortest bench of each block at the crossings, outside CI
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for bench in freq startup phase; do \
+	  signoff sim benches/crossings.toml $$bench --samples 0 -j 4 > build/crossings/$$bench.log 2>&1 || status=1; \
+	  cat build/crossings/$$bench.log; done; exit $$status
 
 clean:
 	rm -rf build
