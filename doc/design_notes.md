@@ -126,6 +126,24 @@ the rising-edge step error of ss_cold sample 7 stays within 0.03 deg from 5.3 ns
 the start and from the first window that begins after the mode change, and at ss_hot
 likewise. CPU time of the phase bench is about 1.1 minutes a run at each corner.
 
+**The start from enable found no operating point at ss_cold after the resizing.** The
+start-up bench held the supply steady and solved an operating point with en low, which
+failed with "timestep too small" at node en. The start from enable now ramps the supply
+from 0 V over 0.5 ns and raises en at 1 ns, as the deck benches do. From 20 random
+states the mesh still starts at the full supply with `uic`.
+
+**The named states read as unsettled at ss_hot.** At 0.61 GHz a run of 10 ns leaves too
+little time for three whole periods after the three-phase and mid-rail states settle,
+so three of the six named starts read as unsettled although they were wound. The named
+states now run for 13 ns, like the start from enable, which adds 18 ns of simulation a
+corner.
+
+After these changes `signoff sim signoff/frecon.toml startup --corner ss_cold` gave
+4.64 ns and `--corner ss_hot` 4.49 ns, and all 48 starts of each corner settled wound.
+At tt (3.11 ns) and ff_cold (2.22 ns) the bench was last run with the steady supply and
+the 10 ns named runs. `signoff sim signoff/frecon.toml fastslow --corner tt` gave 41.4%,
+and the prescaler divided by exactly 4 on every output at the four corners (`freq`).
+
 ## Controller
 
 **Every output bit read 0.6 V in the co-simulation.** rst_n was low from time zero,
@@ -234,3 +252,45 @@ not fit the 120 minutes of CI on a machine of 2 cores. The phase bench then move
 CPU minutes. The start-up and reading benches still carry the overrun, because every
 one of their runs holds the 16 capture flip-flops at transistor level as the real load
 of the taps.
+
+**CPU time after the resizing.** Timed with `time` around `signoff sim`, one ngspice
+thread a run, on the schematic with wire loads: phase 1.1 minutes a run (13 to 14 for
+the 12 seeds of one corner), freq 1.5 (6.2 for the four corners, with the prescaler
+outputs now saved), supply 1.4 at tt, startup 12.9 at ss_cold and ss_hot, fastslow 3.2
+at tt. The named starts' longer runs add about 1% to the start-up bench.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at corners that the
+specification's ranges allow beyond the locked four (`make crossings`, which runs
+`signoff sim benches/crossings.toml BENCH --samples 0` for freq, the start from enable
+and phase, with nominal devices). The passive corners move the wire loads as well,
+because the kit's `cparasitic` follows the capacitor corner.
+
+| corner | process, supply, temperature, passives | freq m3, m5 (GHz) | divide by | start from enable (ns) | phase m3, m5 (deg) |
+|---|---|---|---|---|---|
+| ss_cold_hv | ss, 1.32 V, -40 C, wcs | 1.075, 1.070 | 4 | 2.78 | 0.79, 0.57 |
+| ff_hot_lv | ff, 1.08 V, 125 C, bcs | 0.884, 0.880 | 4 | 2.66 | 0.52, 0.65 |
+| ss_hot_bcs | ss, 1.08 V, 125 C, bcs | 0.644, 0.641 | 4 | 4.27 | 0.52, 0.59 |
+| ss_cold_bcs | ss, 1.08 V, -40 C, bcs | 0.765, 0.762 | 4 | 4.60 | 0.65, 0.62 |
+| ff_cold_wcs | ff, 1.32 V, -40 C, wcs | 1.414, 1.408 | 4 | 1.88 | 0.74, 0.82 |
+
+Every block works and every row holds at each crossing. The mode gate ratio is
+lowest at ff_hot_lv (2418 in m3 against the row's 10), where the off gate leaks most.
+The header drops at most 6.4 mV. The phase figures have no mismatch, so they show the
+systematic part alone.
+
+## Tap buffer delay
+
+The tap buffer's delay per stage is measured by `signoff sim benches/tapbuf.toml
+tapbuf`, with the node driven by a ring and a chord inverter and the buffer loaded by a
+capture flip-flop, a prescaler clock copy and its wire, nominal devices.
+
+| tap buffer | tt, stage 1 / stage 2 rising (ps) | tt, falling (ps) | ss_cold, stage 1 / stage 2 rising (ps) | ss_cold, falling (ps) |
+|---|---|---|---|---|
+| as landed (0.8/2.4 at L 0.3, 1.0/1.6 at L 0.13) | 52 / 77 | 60 / 77 | 69 / 110 | 78 / 112 |
+| now (0.9/2.7 at L 0.4, 1.5/2.4 at L 0.13) | 70 / 67 | 85 / 72 | 86 / 93 | 106 / 104 |
+
+The buffer is not faster in total (136 against 129 ps rising at tt, 179 against 178 ps
+at ss_cold). Its mismatch fell because the longer first stage spreads less and the
+wider second stage is faster.
