@@ -114,6 +114,11 @@ def main():
         margins.append(found)
     print(f"split_pct = {(results['m3'] - results['m5']) / results['m5'] * 100:.4f}")
 
+    # Check that the prescaler divides t6 by 4 across both modes
+    for output in ("s0", "s1", "h0", "h1"):
+        ratio = prescaler.division(time, signal(vectors, "t6"), signal(vectors, output), vdd / 2, SETTLE)
+        print(f"div_{output} = {ratio:.4f}")
+
     # Report the worst read margins of both modes
     print(f"duty_max_pct = {max(found['duty'] for found in margins) * 100:.3f}")
     print(f"duty_min_pct = {min(found['duty'] for found in margins) * 100:.3f}")

@@ -59,3 +59,14 @@ def read_margins(time, t0, t6, s_bits, h_bits, level, start, stop):
         "h_after": float(h_after.min()),
         "h_before": float(h_before.min()),
     }
+
+
+def division(time, clock, output, level, start):
+    """Rising clock edges per rising output edge, over whole output periods after start."""
+    edges = crossings(time, output, level, "rise", start)
+    if len(edges) < 2:
+        raise WaveError(f"only {len(edges)} rising output edges after {start:.3g} s")
+    clocks = crossings(time, clock, level, "rise", edges[0], edges[-1])
+    # An edge of the clock at the first output edge counts, one at the last does not
+    clocks = clocks[clocks < edges[-1]]
+    return len(clocks) / (len(edges) - 1)
