@@ -2,11 +2,11 @@
 
 # Device sizes (w l, um)
 array set size {
-    ring_p  {4.4 0.22}   ring_n  {1.2 0.22}
-    chord_p {2.2 0.22}   chord_n {0.6 0.22}
+    ring_p  {4.22 0.22}  ring_n  {1.15 0.22}
+    chord_p {2.11 0.22}  chord_n {0.58 0.22}
     link_p  {0.6 0.13}   link_n  {0.6 0.13}
-    buf1_p  {2.4 0.3}    buf1_n  {0.8 0.3}
-    buf2_p  {1.6 0.13}   buf2_n  {1.0 0.13}
+    buf1_p  {2.7 0.4}    buf1_n  {0.9 0.4}
+    buf2_p  {2.4 0.13}   buf2_n  {1.5 0.13}
     loop_ps {0.45 1}     loop_p  {0.3 0.13}
     loop_n  {0.15 0.13}  loop_ns {0.15 1}
     tg_p    {0.15 0.13}  tg_n    {0.15 0.13}
