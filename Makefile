@@ -14,7 +14,7 @@ all: netlists rtl layout
 # Install the Python packages and look for the tools
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in xschem ngspice iverilog signoff; do \
+	@for tool in xschem ngspice iverilog magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing PDK: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it and reported only faults they could show. A
-second reading of the plan added cases R1 to R3. The table keeps each failing
+second reading of the plan added cases R1 to R3, and a review of the macro as
+built on transistors added cases 16 to 20 and the check of the node links (L). The table keeps each failing
 case, its severity, the fix and the test or run that covers it. Where the part
 that a case concerns is not built yet, the row says so and ``signoff/pending``
 lists it.
@@ -43,7 +44,7 @@ lists it.
        caught 3 of 20 random starts at every ratio from 1.5 to 3, so every node
        is also tied to the node five sites on by an always-on pass pair, which
        loads every unwanted state about 3.3 times as hard as the wanted one.
-       This change of the mesh has not had an independent review yet.
+       The links were reviewed with the macro as built (case L).
      - Bench ``startup`` (``settle_ns``, and ``named_unsettled`` for the named
        states).
    * - 4
@@ -120,8 +121,11 @@ lists it.
        s_half for r of 6 to 11. Every read is 1.6 twelfths or more from a
        change, short of the plan's 2 twelfths.
      - Controller testbench at 0.6 and 2.4 GHz, 47 to 53% duty and s changing
-       at 7.3 to 8.8 twelfths. The margin itself rests on the prescaler's
-       measured delays (``doc/design_notes.md``).
+       at 7.3 to 8.8 twelfths. Bench ``freq`` prints the gap from each change
+       of s and s_half to the boundaries of its read slots at every corner.
+       On the extracted core, less the kit flop's setup and hold, the least
+       margins are 77 ps for s and 148 ps for s_half at ff_cold, 117 and 182 ps
+       at tt, 180 and 278 ps at ss_hot, and 184 and 210 ps at ss_cold.
    * - 14
      - The s_half flip-flops loaded t6 alone, making it 4 to 8 ps late.
      - moderate
@@ -160,3 +164,55 @@ lists it.
        selected gate to carry at least 10 times the other's.
      - Rows ``mode_gate_m3`` and ``mode_gate_m5`` at every corner, and the
        planted fault ``crossed_mode``.
+   * - 16
+     - The macro drew 1.989 mA at tt against the 2 mA row, and a drawn core
+       with less wire than estimated would raise the frequency and the
+       current past it.
+     - serious
+     - The tap buffer and the mesh were resized with the current as a target
+       of 1.8 mA. The drawn core carries more wire than estimated, so it runs
+       slower. The extracted core draws 1.832 mA at 0.917 GHz, which meets the
+       row but misses the 1.8 mA target (``doc/design_notes.md``).
+     - Row ``supply_current`` on the extracted core.
+   * - 17
+     - phase_m5 reached 4.21 deg at ss_cold (sample 7). The rising edges, set
+       by the tap buffers' threshold and delay mismatch, carried the error.
+     - serious
+     - First stage of the tap buffer at L 0.4 um (0.9/2.7 um), second stage
+       1.5 times wider, mesh 4% narrower. The drawn core balances its nodes so
+       that the systematic step error stays within 1 deg.
+     - Rows ``phase_m3`` and ``phase_m5`` (12 seeds at every corner) on the
+       extracted core, and row ``core_step`` of ``signoff/con_core.toml``
+       with the planted fault ``n4_padded``.
+   * - 18
+     - The sign-off run took about 180 CPU minutes before the drawn core,
+       the model and the flow were added, against 170.
+     - moderate
+     - Capacitance-only extraction, so the node count stays. Each bench is
+       timed on the extracted core.
+     - CPU times in ``doc/design_notes.md``.
+   * - 19
+     - The m3 phase window opened 5.0 ns after enable while the slowest start
+       settled 5.2 ns after it.
+     - moderate
+     - The m3 window opens 7.5 ns after enable and the m5 window 3 ns after
+       the mode change.
+     - Bench ``phase``.
+   * - 20
+     - The controller's bridges switched at 0.6 V and drove 1.2 V at every
+       corner, also at 1.08 V.
+     - moderate
+     - Both bridges take their levels from the corner's vdd.
+     - Benches ``reading_m3`` and ``reading_m5`` at every corner.
+   * - L
+     - The links between nodes five apart have the smallest gate area in the
+       mesh and each shunts one sorted step, so their mismatch share was not
+       known.
+     - moderate
+     - Measured by rerunning the same 12 seeds at ss_cold with the link
+       devices at four times the gate area. The links carry 27 to 29% of the
+       variance of the step error (about 0.55 deg rms a step). Larger links
+       would cut the worst step by about 0.4 deg but slow the mesh by 4.8%,
+       so they were kept as they are.
+     - Rows ``phase_m3`` and ``phase_m5``, and the run recorded in
+       ``doc/design_notes.md``.

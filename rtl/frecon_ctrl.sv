@@ -115,9 +115,10 @@ module frecon_ctrl (
     endfunction
 
     // Pick the prescaler copy that is steady at fine phase r
-    // On transistors s changes at r 7.6 to 8.5 and s_half at r 1.9 to 3.7 (47 to 53%
-    // duty), both with the state of the current n0 period, so s is read for r of 0 to 5
-    // and s_half for r of 6 to 11. Every read is then 1.6 twelfths or more from a change.
+    // s changes 55 to 135 ps after t6 rises (r = 6) and s_half 103 to 237 ps after t0
+    // rises (r = 0), so s is read for r of 0 to 5 and s_half for r of 6 to 11. Against
+    // the capture flop's setup and hold the reads keep at least 77 ps (s, ff_cold),
+    // 148 ps (s_half, ff_cold) and 117 ps (tt), from the extracted core's freq bench.
     function automatic logic [1:0] prescaler_state(input logic [3:0] r, input logic [1:0] s,
                                                    input logic [1:0] h);
         prescaler_state = (r <= 4'd5) ? state_number(s) : state_number(h);

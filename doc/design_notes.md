@@ -1,8 +1,9 @@
 # Design notes
 
 Each failure met while the macro was built, with its cause and fix. Figures name the
-run that made them. All of them come from schematic simulations with estimated wire
-loads.
+run that made them. Up to the section on the drawn core they come from schematic
+simulations with estimated wire loads. From there on they come from the extracted
+core (capacitance only), unless a figure says otherwise.
 
 ## Mesh
 
@@ -143,6 +144,78 @@ After these changes `signoff sim signoff/frecon.toml startup --corner ss_cold` g
 At tt (3.11 ns) and ff_cold (2.22 ns) the bench was last run with the steady supply and
 the 10 ns named runs. `signoff sim signoff/frecon.toml fastslow --corner tt` gave 41.4%,
 and the prescaler divided by exactly 4 on every output at the four corners (`freq`).
+
+## Drawn core
+
+con_core is drawn by `layout/con_core.tcl` (`make layout`). Twelve identical sites,
+each with its ring inverter, chord inverter, link and tap buffer, sit on a square and
+are placed by quarter turns, so every tap buffer is the same distance from its node.
+The node wires run in a helical Metal3 channel inside the ring, where each wire moves
+one track inward at every site it passes, so every node sees the same channel. The
+mode loop sits in two rows inside the triangle n0, n8, n4. Figures below come from
+`signoff run signoff/con_core.toml` and `signoff extract signoff/con_core.toml
+con_core`, capacitance only.
+
+**The first drawing put 3.7 to 3.9 deg of systematic step error on the taps.** The
+mode loop was one block near the centre with Metal2 spokes to n0, n8 and n4 and Metal3
+buses across it, which put 2.6, 8.4 and 10.5 fF more wire on n0, n8 and n4 than on the
+plain nodes, while n4 should be lighter than they are. Row core_step (worst sorted step
+error of both modes, no mismatch, at most 1.0 deg, the budget of the mode loop and tap
+skew) gave 3.72 deg at tt. The loop now sits in two rows where two of its nodes already
+meet in the channel, n4 joins it by one Metal1 strap and a Metal5 crossing with no bus,
+and n0 drops to its track on Metal5. The channel pitch went from 1.0 to 1.6 um, which
+cut the coupling between neighbouring node wires from about 3.8 to 2.75 fF. Drawing
+alone left n4 about 2.4 fF above the plain nodes, and the tap step is best with n4
+about 2.6 fF below them, so each site carries a shielded pad row on Metal3: 13.8 um on
+the plain nodes, 7.6 um on n0, 8.2 um on n8 and 0.8 um on n4.
+
+| node | n0 | n1 | n2 | n3 | n4 | n5 | n6 | n7 | n8 | n9 | n10 | n11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| wiring (fF) | 28.92 | 28.64 | 28.76 | 28.19 | 25.84 | 28.60 | 28.02 | 28.18 | 28.98 | 28.28 | 28.42 | 28.96 |
+
+The plain nodes average 28.45 fF with a spread of 0.94 fF, n0 and n8 are 0.5 fF above
+that mean and n4 2.6 fF below. Each tap output carries 1.18 fF. The whole core holds
+404 fF of wiring on 8763 um2. core_step gives 0.55 to 0.80 deg over tt, ss_cold and
+ff_cold, the worst at ff_cold. The pads cost current: about 58 fF more switched
+capacitance in all, roughly 0.06 mA at tt.
+
+**The drawn nodes carry more wire than the estimate.** The schematic had 17 fF on each
+node (16 fF of wire and a 1 fF stub), and the drawn plain node carries 28.5 fF, so the
+extracted mesh runs slower. At the landed sizes it ran at 0.990 GHz at tt against
+1.066 GHz on the schematic, and drew 1.862 mA against 1.989 mA. At the present sizes it
+runs at 0.917 GHz (m3) and 0.915 GHz (m5) at tt and 0.577 GHz at ss_hot, and draws
+1.832 mA at tt (mesh 1.102, tap buffers 0.549, prescaler with copies 0.181), from
+`signoff sim signoff/frecon.toml freq supply`. Both rows are met. The two targets of
+the resizing, 0.6 GHz at ss_hot and 1.8 mA at tt, are both missed by about 4% and 2%.
+Widening the mesh trades one for the other, and a lower fixed load on the taps (for
+example the prescaler fed from its own small buffer on t6) would change the planned
+tap load and needs its own review.
+
+**The mode-gate rows found no devices in the extraction.** The freq bench probed the
+channel current of the two mode gates by their schematic path, and the extraction
+renumbers its devices, so ngspice found no such vector. freq is now a command bench
+that finds each gate in whatever con_core is simulated: by path in the schematic, and
+in an extraction as the devices whose gate is a mode line and whose channel joins n4 to
+the loop net that the gate closes.
+
+**The planted crossed-mode fault no longer reached the simulation.** It patched the
+mode gates in `spice/con_mesh.spice`, which the extraction replaces. The mode-line
+drivers, a kit buffer and a kit inverter, moved from the fixture and the top level into
+`frecon_analog`, and the fault now crosses their outputs there.
+
+## Header and bridges
+
+**The start from enable was the slowest start at every corner.** The kit's inv_1 took
+1.4 ns to pull down the gate of the 400 um header at ss_cold, and VDDM reached 95% of
+the supply 1.36 ns after en. With inv_4 the header is on 0.52 ns after en (inv_8 gave
+0.32 ns), from a start deck made from the freq bench at ss_cold (schematic, before the
+drawing). inv_4 was chosen as the smaller step with most of the gain.
+
+**The controller's bridges used the typical supply at every corner.** The input
+bridges switched at 0.6 V and the output bridges drove 1.2 V, also at 1.08 V. Both now
+take their levels from the corner's vdd parameter. The m3 reading at ss_cold gave the
+same 0.019% as before (`signoff sim signoff/frecon.toml reading_m3 --corner ss_cold`,
+schematic before the resizing).
 
 ## Controller
 
