@@ -57,7 +57,7 @@ def gate_devices(text):
     devices, so there each gate is found as the pair whose gate is a mode line and whose
     channel joins n4 to the loop net that the gate closes."""
     block = core_block(text)
-    if any(words[0].lower() == "xmesh" for words in block):
+    if not simulate.core_is_flat(text):
         return {gate: [f"{CORE}.xmesh.x{gate}.xm1.nsg13_lv_nmos", f"{CORE}.xmesh.x{gate}.xm2.nsg13_lv_pmos"]
                 for gate in ("s1", "s2")}
     loops = {"s1": "xmesh_l3", "s2": "xmesh_l5"}
@@ -84,11 +84,7 @@ def gate_current(time, vectors, paths, first, last):
 def main():
     where = simulate.corner()
     vdd = where["vdd"]
-    # Take con_core from the netlist, which the deck includes first, else from the fixture's SPICE
-    text = Path(where["netlist"]).read_text()
-    if not re.search(r"(?im)^\.subckt\s+con_core\s", text):
-        text = (simulate.ROOT / "spice" / "con_core.spice").read_text()
-    gates = gate_devices(text)
+    gates = gate_devices(simulate.core_text(where))
     probes = ["v(t0)", "v(t6)", "v(s0)", "v(s1)", "v(h0)", "v(h1)"]
     probes += [f"@n.{path}[ids]" for paths in gates.values() for path in paths]
     body = BODY.format(root=simulate.ROOT, vdd=vdd, m5=M5_AT, m5_edge=M5_AT + 50e-12, stop=STOP, vectors=" ".join(probes))

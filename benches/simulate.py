@@ -78,3 +78,20 @@ def with_cosim(where, spice_file):
     if count != 1:
         raise SimulationError(f"{spice_file} names the controller image {count} times, not once")
     return re.sub(r"(?im)^\.include\s+(\S+)", lambda match: f'.include "{path.parent / match[1]}"', text)
+
+
+def core_text(where):
+    """The text that defines the con_core simulated here: the netlist's, which decks include
+    first, else the one that the fixture includes."""
+    text = Path(where["netlist"]).read_text()
+    if re.search(r"(?im)^\.subckt\s+con_core\s", text):
+        return text
+    return (ROOT / "spice" / "con_core.spice").read_text()
+
+
+def core_is_flat(text):
+    """Whether the con_core in text is an extraction, flat, with no mesh instance."""
+    found = re.search(r"(?ims)^\.subckt\s+con_core\s.*?^\.ends", text)
+    if not found:
+        raise SimulationError("no con_core is defined")
+    return not re.search(r"(?im)^xmesh\s", found[0])

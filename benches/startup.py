@@ -47,9 +47,14 @@ wrdata {name}.dat {vectors}
 """
 
 
-def net(node):
-    """The full name of a mesh net: outer nodes are nets of the core, the rest of the mesh."""
-    return f"{CORE}.{node}" if node in OUTER else f"{MESH}.{node}"
+def net(node, flat=False):
+    """The full name of a mesh net: outer nodes are nets of the core, the rest of the mesh.
+
+    An extracted core is flat, and its inner mesh nets keep their schematic path with
+    underscores."""
+    if node in OUTER:
+        return f"{CORE}.{node}"
+    return f"{CORE}.xmesh_{node}" if flat else f"{MESH}.{node}"
 
 
 def named_states(vdd):
@@ -65,14 +70,15 @@ def random_state(seed, vdd):
     return {node: round(draw.uniform(0, vdd), 4) for node in OUTER + INNER}
 
 
-def ic_lines(state, vdd):
+def ic_lines(state, vdd, flat):
     lines = [f".ic v({VDDM})={vdd}"]
-    lines += [f".ic v({net(node)})={volts}" for node, volts in state.items()]
+    lines += [f".ic v({net(node, flat)})={volts}" for node, volts in state.items()]
     return "\n".join(lines)
 
 
 def one_start(where, name, mode, state, longest=None):
     vdd = where["vdd"]
+    flat = simulate.core_is_flat(simulate.core_text(where))
     level = f"{vdd}" if mode == "m5" else "0"
     # Ramp the supply before enable, as the deck benches do, because a steady supply
     # gave no operating point at ss_cold
@@ -80,17 +86,17 @@ def one_start(where, name, mode, state, longest=None):
         en, ic, stop, start = f"pwl(0 0 {EN_AT} 0 {EN_AT + 50e-12} {vdd})", "", STOP_ENABLE, EN_AT
         supply = f"pwl(0 0 {RAMP} {vdd})"
     else:
-        en, ic, stop, start = f"dc {vdd}", ic_lines(state, vdd), STOP_STATE, 0.0
+        en, ic, stop, start = f"dc {vdd}", ic_lines(state, vdd, flat), STOP_STATE, 0.0
         supply = f"dc {vdd}"
     stop = longest or stop
-    probes = [f"v({net(node)})" for node in OUTER + INNER] + [f"v({tap})" for tap in TAPS] + [f"v({VDDM})"]
+    probes = [f"v({net(node, flat)})" for node in OUTER + INNER] + [f"v({tap})" for tap in TAPS] + [f"v({VDDM})"]
     # Start the given states from their .ic values with no operating point, which at
     # ss_cold failed to converge from some states. Nets not named start at 0 V.
     body = FIXTURE.format(root=simulate.ROOT, vdd=vdd, supply=supply, en=en, mode=f"dc {level}", ic=ic, stop=stop, name=name,
                           vectors=" ".join(probes), uic="" if state is None else " uic")
     simulate.run(simulate.deck(where, name, body))
     time, vectors = read_wrdata(where["dir"] / f"{name}.dat")
-    nodes = [signal(vectors, net(node)) for node in OUTER + INNER] + [signal(vectors, tap) for tap in TAPS]
+    nodes = [signal(vectors, net(node, flat)) for node in OUTER + INNER] + [signal(vectors, tap) for tap in TAPS]
     settle = mesh.settle_time(time, nodes, vdd / 2, SWING * vdd, start)
     taps = nodes[-12:]
     # Take the winding over the last four periods, or 4 ns where that is longer
