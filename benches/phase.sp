@@ -2,7 +2,7 @@
 .include fixture.spice
 
 .param vdd=1.2
-.param t_m5=15n t_stop=28n
+.param t_m5=15n t_stop=25n
 
 * Supply and sources
 * The supply ramps up from 0 V, so the operating point is the trivial one. With

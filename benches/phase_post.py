@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import mesh
 from meas.wave import read_wrdata, signal
 
-# Windows open 7.5 ns after enable, against 5.2 ns for the slowest start (ss_cold), and
-# 3 ns after the mode change, which settles within one period. Keep EN_AT and M5_AT
-# equal to the deck's sources.
+# Windows open 7.5 ns after enable, against 3.4 ns for the slowest start in m3 (ss_hot
+# and ss_cold, extracted core), and 3 ns after the mode change, which settles within
+# one period. Keep EN_AT and M5_AT equal to the deck's sources.
 EN_AT = 1e-9
 START_SETTLE = 7.5e-9
 M5_AT = 15e-9

@@ -15,8 +15,12 @@ from meas.wave import read_wrdata, signal
 SEEDS = range(1, 21)
 EN_AT = 1e-9
 RAMP = 0.5e-9
-STOP_ENABLE = 13e-9
-STOP_STATE = 10e-9
+# A start counts as settled only where every net shows three settled periods after
+# it, so a run reads settles up to about its length less four periods (8 ns after
+# enable and 7 ns from a state at the 0.577 GHz of ss_hot). A later settle reads as
+# unsettled, never as met.
+STOP_ENABLE = 16e-9
+STOP_STATE = 14e-9
 SWING = 0.75
 WINDING_SPAN = 4e-9
 CORE = "xfix.xdut.xcore"
@@ -24,6 +28,10 @@ MESH = f"{CORE}.xmesh"
 VDDM = "xfix.xdut.vddm"
 OUTER = [f"n{k}" for k in range(12)]
 INNER = ["p1", "p2", "l3", "l5"]
+# The inner nodes in each mode's loop. The other branch is an idle load behind an open
+# gate: its starved inverters filter it, and on the extracted core the m5 branch reaches
+# only half of the supply in m3, so it is started from a random state but not judged.
+LOOP = {"m3": ["l3"], "m5": ["p1", "p2", "l5"]}
 TAPS = [f"t{k}" for k in range(12)]
 
 FIXTURE = """
@@ -96,7 +104,7 @@ def one_start(where, name, mode, state, longest=None):
                           vectors=" ".join(probes), uic="" if state is None else " uic")
     simulate.run(simulate.deck(where, name, body))
     time, vectors = read_wrdata(where["dir"] / f"{name}.dat")
-    nodes = [signal(vectors, net(node, flat)) for node in OUTER + INNER] + [signal(vectors, tap) for tap in TAPS]
+    nodes = [signal(vectors, net(node, flat)) for node in OUTER + LOOP[mode]] + [signal(vectors, tap) for tap in TAPS]
     settle = mesh.settle_time(time, nodes, vdd / 2, SWING * vdd, start)
     taps = nodes[-12:]
     # Take the winding over the last four periods, or 4 ns where that is longer
@@ -132,7 +140,7 @@ def main():
             settle, _ = one_start(where, f"random{seed}_{mode}", mode, random_state(seed, vdd))
             worst = math.nan if math.isnan(settle) or math.isnan(worst) else max(worst, settle)
         for name, state in named_states(vdd).items():
-            # The named states settle last, so they get the longer run at the 0.61 GHz of ss_hot
+            # The named states settle last, so they get the longer run
             settle, _ = one_start(where, f"{name}_{mode}", mode, state, STOP_ENABLE)
             named_bad += math.isnan(settle)
             named_worst = math.nan if math.isnan(settle) or math.isnan(named_worst) else max(named_worst, settle)

@@ -395,12 +395,26 @@ load con_loop_n4 -force
 set bus_y [dict create n0 -2.0 p2 -3.0 l5 -4.0 mode -5.0 mode_b -6.0 l3 -7.0 p1 -8.0]
 set bus_end [dict create]
 set taps [dict create]
-loop_inverter x5 0.0 p1 p2
-loop_inverter x6 $loop_pitch p2 l5
+loop_inverter x5 0.0 p1 ""
+loop_inverter x6 $loop_pitch "" ""
 set x_s2 [expr {2 * $loop_pitch + 1.0}]
 set x_s1 [expr {$x_s2 + 1.2}]
 set x_x3 [expr {$x_s1 + $gate_pitch}]
-mode_gate s2 $x_s2 l5 "" mode_b mode -1
+mode_gate s2 $x_s2 "" "" mode_b mode -1
+
+# Strap p2 and l5 straight across the row on metal3
+# Through the buses they carried 2.8 and 3.8 fF, and the starved x5 then swung p2
+# over only two thirds of the supply at ss_hot.
+proc strap {x1 x2 y} {
+    foreach x [list $x1 $x2] {
+        via 1 $x $y
+        via 2 $x $y
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+    wire metal3 $x1 $y $x2 $y
+}
+strap [drain loop_p 0.0] [expr {$loop_pitch + 0.55}] $y_lgate
+strap [drain loop_p $loop_pitch] [drain tg_p $x_s2] [expr {$y_ngap1 + 0.1}]
 mode_gate s1 $x_s1 "" l3 mode mode_b 1
 loop_inverter x3 $x_x3 "" n0
 set row_right [expr {$x_x3 + 3.2}]
