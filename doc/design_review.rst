@@ -189,8 +189,9 @@ lists it.
        the model and the flow were added, against 170.
      - moderate
      - Capacitance-only extraction, so the node count stays. Each bench is
-       timed on the extracted core.
-     - CPU times in ``doc/design_notes.md``.
+       timed on the extracted core. The run on the extracted core took 190 CPU
+       minutes with 8 jobs on 8 cores, so the budget is still missed.
+     - CPU times in ``doc/design_notes.md`` (Simulation cost).
    * - 19
      - The m3 phase window opened 5.0 ns after enable while the slowest start
        settled 5.2 ns after it.

@@ -49,31 +49,51 @@ The reported frequency is periods_x12 / (12 x 200 ns).
 | tout | output | f/256 in test mode (not built yet, driven low) |
 | scan_out | output | scan chain output (not built yet, driven low) |
 
+## Layout
+
+The mesh with its mode gates and the 12 tap buffers (`con_core`) is drawn by one Magic
+script, `layout/con_core.tcl` (`make layout`). Twelve identical sites sit on a square
+and are placed by quarter turns, so every tap buffer is the same distance from its
+node, and the node wires run in a helical channel inside the ring. The mode loop sits
+in two rows inside the triangle n0, n8, n4. The plain nodes carry 28.45 fF of wiring
+within 0.94 fF, n0 and n8 are 0.5 fF above them and n4 2.6 fF below, which keeps the
+systematic step error of the taps within 0.8 deg. `signoff run signoff/con_core.toml`
+gives zero DRC errors in the kit's deck, an LVS match and the row `core_step` on the
+core alone. The layout is 8763 um2.
+
+![con_core layout](doc/con_core_layout.png)
+
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, simulated by
-the benches of `signoff/frecon.toml` (`signoff sim` on each bench; the phase rows with
-12 mismatch seeds at each corner). Nothing is drawn or extracted yet.
+The figures per corner come from the whole sign-off run (`signoff run
+signoff/frecon.toml`) with `con_core` extracted from its layout (capacitance only).
+The header, the prescaler, the capture rank and the wiring outside the core are
+still schematics, so signoff's own table calls these figures "on the schematic". The
+last column gives the worst figure before the core was drawn, from `signoff sim` on
+the schematic with estimated wire loads at the same device sizes.
 
-| row | specification | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| freq_m3 (GHz) | 0.5 to 3 | 1.066 | 0.659 | 0.783 | 1.609 |
-| freq_m5 (GHz) | 0.5 to 3 | 1.061 | 0.656 | 0.779 | 1.602 |
-| read_err_m3 (%) | at most 0.2 | 0.016 | 0.007 | 0.019 | 0.011 |
-| read_err_m5 (%) | at most 0.2 | 0.027 | 0.004 | 0.025 | 0.002 |
-| startup (ns) | at most 10 | 2.94 | 4.91 | 5.21 | 2.13 |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | 3.39 | 3.41 | 3.84 | 3.26 |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.78 | 3.70 | 4.21 (missed) | 3.63 |
-| fast_slow (%) | at least 20 | 41.8 | | | |
-| supply_current (mA) | at most 2 | 1.989 | | | |
-| mode_gate_m3, m5 | at least 10 | 1.1e6, 7.5e6 | 9.6e4, 7.6e5 | 2.2e9, 1.7e10 | 4.8e6, 3.0e7 |
+| row | specification | tt | ss_hot | ss_cold | ff_cold | schematic, worst |
+|---|---|---|---|---|---|---|
+| freq_m3 (GHz) | 0.5 to 3 | 0.917 | 0.577 | 0.684 | 1.365 | 0.611 (ss_hot) |
+| freq_m5 (GHz) | 0.5 to 3 | 0.915 | 0.576 | 0.683 | 1.362 | 0.608 (ss_hot) |
+| read_err_m3 (%) | at most 0.2 | 0.008 | 0.016 | 0.011 | 0.025 | 0.019, landed sizes |
+| read_err_m5 (%) | at most 0.2 | 0.015 | 0.015 | 0.033 | 0.021 | 0.027, landed sizes |
+| startup (ns) | at most 10 | 2.81 | 5.77 | 5.31 | 1.64 | 4.64 (ss_cold) |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 3.03 | 3.34 | 3.29 | 2.96 | 3.14 (ss_cold) |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.01 | 2.98 | 3.27 | 2.90 | 3.51 (ss_cold) |
+| fast_slow (%) | at least 20 | 36.8 | | | | 41.4 |
+| supply_current (mA) | at most 2 | 1.831 | | | | 1.968 |
+| mode_gate_m3, m5 | at least 10 | 6.9e6, 4.4e7 | 6.3e5, 2.2e6 | 1.7e10, 3.3e11 | 3.3e7, 2.2e8 | 9.3e4 |
+| core_step (deg), con_core alone | at most 1 | 0.41 to 0.65 over the four corners | | | | |
 
 The phase step is the worse of the fundamental and the rising mid-supply crossings.
-The mode split is 0.42% (m3 faster). At tt the supply current divides into
-1.133 mA for the header and mesh, 0.646 mA for the tap buffers and 0.211 mA for the
-prescaler with its clock-input copies, and the header drops 5.8 mV. Every start, from
-enable, from 20 random states and from the three named states, settled in the wanted
-winding at every corner. What is not met stands in `signoff/pending`.
+At tt the supply current divides into 1.101 mA for the header and mesh, 0.549 mA for
+the tap buffers and 0.181 mA for the prescaler with its clock-input copies. The
+stretch rows (2 deg) are missed, at 3.34 deg. The prescaler divides by 4 at every
+corner. The drawn core runs about 7% slower than the schematic with estimated wire
+loads, because its node wires carry more capacitance than the estimate. The slowest
+start is from enable in m5 at ss_hot, where p2, an inner net of the five-inverter loop,
+settles last. What is not met stands in `signoff/pending`.
 
 ## Sign-off
 
@@ -85,16 +105,21 @@ list of what is not met yet, each row with its reason and best figure.
 ## Using the project
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
-its OSDI models, xschem, Icarus Verilog, Python 3 and `signoff`. Two commands do all
-the set-up on a fresh machine:
+its OSDI models, xschem, Magic, Icarus Verilog, Python 3 with the `klayout` module, and
+`signoff`. Two commands do all the set-up on a fresh machine:
 
 ```
 make reading    # one reading of the whole macro at typical, mode m3
 make test       # the tests of the measurement scripts and the controller
 ```
 
-`make signoff` runs the whole sign-off (about 180 CPU minutes). `.ci/run` is
-what CI runs.
+`make layout` draws `con_core` into `build/layout/`, and `make rules` measures two of
+the kit's rules on it with `layout/kit_rules.py`: every N+ area outside a well within
+20 um of a substrate tie (LU.b), and the space beside wide metal lines. `make
+signoff` runs the whole sign-off (about 190 CPU minutes, 36 minutes on 6 cores), and `signoff run
+signoff/con_core.toml` signs off the drawn core alone. `make crossings` runs the
+shortest bench of each block at the crossings of the specification's ranges, outside
+CI. `.ci/run` is what CI runs.
 
 | folder | contents |
 |---|---|
@@ -102,8 +127,9 @@ what CI runs.
 | `spice/` | the levels above: `con_mesh`, `con_core`, `tspc_div4`, `frecon_analog`, `capture_rank`, `frecon` |
 | `rtl/` | `frecon_ctrl`, the controller |
 | `sim/` | the controller's co-simulation wrapper and its testbench |
+| `layout/` | the Magic script of `con_core`, its core bench, the kit rule script and the layout picture's generator |
 | `benches/` | sign-off benches (ngspice decks and their Python scripts) |
 | `meas/` | frequency, phase, settling, current and reading measurements |
 | `tests/` | tests, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout picture |

@@ -107,6 +107,21 @@ wire, inverter gates and the buffer input. A lighter clock input on the prescale
 a prescaler fed through its own small buffer from t6, would lower the fixed share, but
 either changes the planned tap load and needs its own review.
 
+On the extracted core the phase rows are met with the margin aimed at. The whole
+sign-off run (`signoff run signoff/frecon.toml -j 6`, after the loop straps of the drawn
+core) gave phase_m5 at most 3.27 deg (ss_cold, sample 2) and phase_m3 at most 3.34 deg
+(ss_hot, sample 1), and at each corner:
+
+| corner | phase_m3 (deg) | phase_m5 (deg) |
+|---|---|---|
+| tt | 3.03 | 3.01 |
+| ss_hot | 3.34 | 2.98 |
+| ss_cold | 3.29 | 3.27 |
+| ff_cold | 2.96 | 2.90 |
+
+The same run gave 1.831 mA at tt and 0.577 GHz at ss_hot, so the targets of 1.8 mA
+and 0.6 GHz stay missed by 2% and 4%, while both rows (2 mA, 0.5 GHz) are met.
+
 **The links carry about 30% of the phase error.** The same 12 seeds were run with the
 link devices at four times the gate area (1.2/0.26 um for both, the same W/L) on
 attempt 2. The draws of every other device stay the same, so the runs pair sample by
@@ -175,9 +190,11 @@ the plain nodes, 7.6 um on n0, 8.2 um on n8 and 0.8 um on n4.
 
 The plain nodes average 28.45 fF with a spread of 0.94 fF, n0 and n8 are 0.5 fF above
 that mean and n4 2.6 fF below. Each tap output carries 1.18 fF. The whole core holds
-404 fF of wiring on 8763 um2. core_step gives 0.55 to 0.80 deg over tt, ss_cold and
-ff_cold, the worst at ff_cold. The pads cost current: about 58 fF more switched
-capacitance in all, roughly 0.06 mA at tt.
+402 fF of wiring on 8763 um2. The pads cost current: about 58 fF more switched
+capacitance in all, roughly 0.06 mA at tt. With p2 and l5 strapped across their row
+(below), core_step gives 0.41 to 0.65 deg over the four corners, the worst at ff_cold
+(`signoff run signoff/con_core.toml`, SIGNOFF PASS, with the n4_padded fault caught at
+2.19 deg). The node capacitances above are from that extraction.
 
 **The drawn nodes carry more wire than the estimate.** The schematic had 17 fF on each
 node (16 fF of wire and a 1 fF stub), and the drawn plain node carries 28.5 fF, so the
@@ -197,6 +214,33 @@ renumbers its devices, so ngspice found no such vector. freq is now a command be
 that finds each gate in whatever con_core is simulated: by path in the schematic, and
 in an extraction as the devices whose gate is a mode line and whose channel joins n4 to
 the loop net that the gate closes.
+
+**The m5 loop's inner nets did not reach full swing in the extraction.** From enable
+in m5, p2 swung from 0.28 to 1.16 V at tt (74% of the supply) and from 0.34 to 1.06 V
+at ss_hot (67%), so every m5 start read as unsettled against the bench's 75% for full
+swing (`signoff sim signoff/frecon.toml startup`, extracted core). The starved loop
+inverters were sized against 0.5 fF of wire on each loop net, and the drawing gave p2
+2.8 fF, l5 3.8 fF and p1 5.1 fF, because p2 and l5 ran down to the buses below the n4
+row and back. With p2's wiring scaled to 30% in a copy of the extracted netlist, p2
+swung 95% at ss_hot. p2 and l5 now cross the row straight on Metal3 and carry 1.35 and
+1.46 fF, and p2 swings 96% at ss_hot. p1 runs between the two rows and keeps 4.77 fF,
+so it swings 77% at ss_hot, the least margin of any net against the 75%. Its driver x4
+is the lever if the margin must grow, since the rows can't move closer without
+loading n0 and n8.
+
+**In m3 the idle m5 branch reached only half the supply.** Behind its open gate the
+branch is a chain of three starved inverters driven from n8, and on the extraction it
+filters the wave down to about half the supply, so every m3 start read as unsettled.
+The start-up bench still starts all four loop nets from random states but now judges
+the outer nodes, the taps and the loop nets of the running mode (l3 in m3; p1, p2 and
+l5 in m5).
+
+**Random starts at ss_hot read as unsettled on the extraction.** A start counts as
+settled only where every net shows three settled periods after it. At 0.577 GHz, p2
+settled about 4 ns after a random state, and a 10 ns run left too few periods on the
+nets that settled first. The random starts now run for 14 ns and the starts from
+enable and the named states for 16 ns, which reads settles up to about 7 and 8 ns at
+ss_hot. A later settle reads as unsettled, never as met.
 
 **The planted crossed-mode fault no longer reached the simulation.** It patched the
 mode gates in `spice/con_mesh.spice`, which the extraction replaces. The mode-line
@@ -332,26 +376,65 @@ the 12 seeds of one corner), freq 1.5 (6.2 for the four corners, with the presca
 outputs now saved), supply 1.4 at tt, startup 12.9 at ss_cold and ss_hot, fastslow 3.2
 at tt. The named starts' longer runs add about 1% to the start-up bench.
 
+**CPU time on the extracted core.** The whole sign-off run after the core was drawn
+(`time signoff run signoff/frecon.toml -j 6`, with two other jobs on the 8 cores) took
+36 minutes of wall time and 190 minutes of user CPU time, against the plan's 170. The
+time of each run, one ngspice thread each, is taken from its files:
+
+| bench | runs | CPU minutes a run | CPU minutes in all |
+|---|---|---|---|
+| reading_m3 | 4 | 8.9 (ss_hot) to 13.5 (tt, with the first run) | 46.1 |
+| reading_m5 | 4 | 8.5 (ss_hot) to 13.3 (ss_cold) | 46.1 |
+| startup | 4 | 13.2 (ss_hot) to 19.0 (ff_cold) | 60.9 |
+| phase | 48 | 0.78 on average, 0.98 at most | 37.5 |
+| freq | 4 | 1.3 to 1.9 | 6.4 |
+| fastslow | 1 | 2.2 | 2.2 |
+| supply | 1 | 1.1 | 1.1 |
+| crossed_mode fault (freq again) | 4 | about 1.5 | about 6 |
+
+These add to about 206 minutes because each run's wall time counts the time it waited
+for a core. The same reading at ss_hot took 7.3 CPU minutes with fewer jobs beside it,
+so the load adds about 20%. The budget of 170 minutes is missed. The start-up bench grew
+on the extraction: its random starts now run for 14 ns and the starts from enable for
+16 ns, so that every net shows three settled periods at ss_hot (see the drawn core).
+The phase deck now stops at 25 ns, 3 ns earlier, which leaves the m5 window 7 ns long
+(four periods at ss_hot). A 20 ps step cap cut a reading by 38% (4.5 against 7.3
+minutes at ss_hot) but moved the mesh frequency by 0.18% and the reading error from
+0.006% to 0.044%, so the 10 ps cap is kept. KLU cut a start-up run by 7%, not enough
+to matter. On a machine of 2 cores the sign-off run would take about 95 to 110 minutes
+of CI's 120, with the model, the controller bench and the flow still to come.
+
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at corners that the
 specification's ranges allow beyond the locked four (`make crossings`, which runs
 `signoff sim benches/crossings.toml BENCH --samples 0` for freq, the start from enable
-and phase, with nominal devices). The passive corners move the wire loads as well,
-because the kit's `cparasitic` follows the capacitor corner.
+and phase, with nominal devices and the extracted core). The extraction fixes the
+wiring, so the passive corners now move only the header's MIM decoupling, and the bcs
+and wcs runs of one transistor corner agree to 0.01%.
 
 | corner | process, supply, temperature, passives | freq m3, m5 (GHz) | divide by | start from enable (ns) | phase m3, m5 (deg) |
 |---|---|---|---|---|---|
-| ss_cold_hv | ss, 1.32 V, -40 C, wcs | 1.075, 1.070 | 4 | 2.78 | 0.79, 0.57 |
-| ff_hot_lv | ff, 1.08 V, 125 C, bcs | 0.884, 0.880 | 4 | 2.66 | 0.52, 0.65 |
-| ss_hot_bcs | ss, 1.08 V, 125 C, bcs | 0.644, 0.641 | 4 | 4.27 | 0.52, 0.59 |
-| ss_cold_bcs | ss, 1.08 V, -40 C, bcs | 0.765, 0.762 | 4 | 4.60 | 0.65, 0.62 |
-| ff_cold_wcs | ff, 1.32 V, -40 C, wcs | 1.414, 1.408 | 4 | 1.88 | 0.74, 0.82 |
+| ss_cold_hv | ss, 1.32 V, -40 C, wcs | 1.020, 1.019 | 4 | 2.22 | 0.41, 0.53 |
+| ff_hot_lv | ff, 1.08 V, 125 C, bcs | 0.807, 0.806 | 4 | 2.30 in m3, none in m5 | 0.25, 0.67 |
+| ss_hot_bcs | ss, 1.08 V, 125 C, bcs | 0.577, 0.576 | 4 | 5.63 | 0.41, 0.43 |
+| ss_cold_bcs | ss, 1.08 V, -40 C, bcs | 0.684, 0.683 | 4 | 5.30 | 0.52, 0.44 |
+| ff_cold_wcs | ff, 1.32 V, -40 C, wcs | 1.365, 1.362 | 4 | 1.56 | 0.33, 0.71 |
 
-Every block works and every row holds at each crossing. The mode gate ratio is
-lowest at ff_hot_lv (2418 in m3 against the row's 10), where the off gate leaks most.
-The header drops at most 6.4 mV. The phase figures have no mismatch, so they show the
-systematic part alone.
+The mode gate ratio is lowest at ff_hot_lv (11190 in m3 against the row's 10), where
+the off gate leaks most. The header drops at most 6.4 mV. The prescaler's read margins
+stay inside those of the locked corners (s at least 55 ps after its read slot, at
+ff_cold_wcs). The phase figures have no mismatch, so they show the systematic part
+alone.
+
+**p1 missed full swing at ff_hot_lv in m5.** From enable in m5, p1, the m5 loop net that
+runs between the two rows of the drawn loop, swung over 74.3% of the supply against
+the start-up bench's 75%, so the start read as unsettled. Every other net settled by
+2.5 ns. p1 carries 4.77 fF of wire behind a starved inverter (x4). In a copy of the
+extracted netlist with x4's starved pair twice as wide (PMOS 0.9/1 um, NMOS 0.3/1 um),
+p1 swung 90% at ff_hot_lv and 94% at ss_hot_bcs, the start from enable in m5 at
+ss_hot_bcs fell from 5.63 to 3.82 ns, and the frequency and the tap lags moved by less
+than 0.03% and 0.1 deg. The case stands in `signoff/pending` until x4 is resized.
 
 ## Tap buffer delay
 
