@@ -9,6 +9,7 @@ array set size {
     buf2_p  {2.4 0.13}   buf2_n  {1.5 0.13}
     loop_ps {0.45 1}     loop_p  {0.3 0.13}
     loop_n  {0.15 0.13}  loop_ns {0.15 1}
+    wide_ps {0.9 1}      wide_ns {0.3 1}
     tg_p    {0.15 0.13}  tg_n    {0.15 0.13}
 }
 
@@ -273,7 +274,7 @@ proc to_bus {net x y} {
 }
 
 # Loop inverter: input column A (series pair) and tail column B (current starved pair)
-proc loop_inverter {name x in out} {
+proc loop_inverter {name x in out {tail_p loop_ps} {tail_n loop_ns}} {
     global y_ngap0 y_ngap1 y_lvss y_lvddm
     set xb [expr {$x + 2.0}]
     set yu [expr {$y_ngap1 + [h loop_p] / 2.0}]
@@ -288,10 +289,10 @@ proc loop_inverter {name x in out} {
     if {$in ne ""} { to_bus $in [expr {$x + 0.55}] $yg }
     if {$out ne ""} { to_bus $out [drain loop_p $x] $yg }
 
-    set ybu [expr {$y_ngap1 + [h loop_ps] / 2.0}]
-    set ybl [expr {$y_ngap0 - [h loop_ns] / 2.0}]
-    device ${name}_b_u loop_ps $xb $ybu
-    device ${name}_b_l loop_ns $xb $ybl
+    set ybu [expr {$y_ngap1 + [h $tail_p] / 2.0}]
+    set ybl [expr {$y_ngap0 - [h $tail_n] / 2.0}]
+    device ${name}_b_u $tail_p $xb $ybu
+    device ${name}_b_l $tail_n $xb $ybl
     set y1 [expr {$y_ngap1 - 0.35}]
     rect poly [expr {$xb - 0.5}] [expr {$y1 - 0.15}] [expr {$xb + 0.5}] $ybu
     rect poly $xb [expr {$y1 - 0.15}] [expr {$xb + 0.7}] [expr {$y1 + 0.15}]
@@ -310,14 +311,14 @@ proc loop_inverter {name x in out} {
     # Series nodes and rails
     set ysp [expr {$y_ngap1 + 0.75}]
     column [source loop_p $x] $yu [expr {$ysp + 0.13}]
-    column [drain loop_ps $xb] $ybu [expr {$ysp + 0.13}]
-    rect metal1 [source loop_p $x] [expr {$ysp - 0.13}] [drain loop_ps $xb] [expr {$ysp + 0.13}]
+    column [drain $tail_p $xb] $ybu [expr {$ysp + 0.13}]
+    rect metal1 [source loop_p $x] [expr {$ysp - 0.13}] [drain $tail_p $xb] [expr {$ysp + 0.13}]
     set ysn [expr {$y_ngap0 - 0.75}]
     column [source loop_n $x] [expr {$ysn - 0.13}] $yl
-    column [drain loop_ns $xb] [expr {$ysn - 0.13}] $ybl
-    rect metal1 [source loop_n $x] [expr {$ysn - 0.13}] [drain loop_ns $xb] [expr {$ysn + 0.13}]
-    column [source loop_ps $xb] $ybu $y_lvddm
-    column [source loop_ns $xb] $y_lvss $ybl
+    column [drain $tail_n $xb] [expr {$ysn - 0.13}] $ybl
+    rect metal1 [source loop_n $x] [expr {$ysn - 0.13}] [drain $tail_n $xb] [expr {$ysn + 0.13}]
+    column [source $tail_p $xb] $ybu $y_lvddm
+    column [source $tail_n $xb] $y_lvss $ybl
 }
 
 # Mode gate: both channels between the same two columns
@@ -369,7 +370,7 @@ load con_loop_n8 -force
 set bus_y [dict create n8 -1.2 n0 -1.2 l3 7.2 p1 6.0]
 set bus_end [dict create]
 set taps [dict create]
-loop_inverter x4 0.0 "" p1
+loop_inverter x4 0.0 "" p1 wide_ps wide_ns
 loop_inverter x2 $loop_pitch "" l3
 loop_inverter x1 [expr {2 * $loop_pitch}] "" ""
 set n8_drops [list 0.55 [expr {$loop_pitch + 0.55}] [drain loop_p [expr {2 * $loop_pitch}]]]

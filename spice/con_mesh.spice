@@ -59,7 +59,8 @@ x2 n8 l3 VDDM VSS con_inv_loop
 xs1 l3 n4 mode_b mode VDDM VSS con_tg
 
 * m5: x4, x5, x6 close the loop of five through s2 (mode high)
-x4 n8 p1 VDDM VSS con_inv_loop
+* x4 drives p1 across both rows of the drawn loop, so its starved pair is twice as wide.
+x4 n8 p1 VDDM VSS con_inv_loop_wide
 x5 p1 p2 VDDM VSS con_inv_loop
 x6 p2 l5 VDDM VSS con_inv_loop
 xs2 l5 n4 mode mode_b VDDM VSS con_tg

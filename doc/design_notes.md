@@ -224,9 +224,9 @@ inverters were sized against 0.5 fF of wire on each loop net, and the drawing ga
 row and back. With p2's wiring scaled to 30% in a copy of the extracted netlist, p2
 swung 95% at ss_hot. p2 and l5 now cross the row straight on Metal3 and carry 1.35 and
 1.46 fF, and p2 swings 96% at ss_hot. p1 runs between the two rows and keeps 4.77 fF,
-so it swings 77% at ss_hot, the least margin of any net against the 75%. Its driver x4
-is the lever if the margin must grow, since the rows can't move closer without
-loading n0 and n8.
+so it swung 77% at ss_hot, the least margin of any net against the 75%. Its driver x4
+now has a starved pair twice as wide (see Crossings), since the rows can't move closer
+without loading n0 and n8.
 
 **In m3 the idle m5 branch reached only half the supply.** Behind its open gate the
 branch is a chain of three starved inverters driven from n8, and on the extraction it
@@ -434,7 +434,12 @@ the start-up bench's 75%, so the start read as unsettled. Every other net settle
 extracted netlist with x4's starved pair twice as wide (PMOS 0.9/1 um, NMOS 0.3/1 um),
 p1 swung 90% at ff_hot_lv and 94% at ss_hot_bcs, the start from enable in m5 at
 ss_hot_bcs fell from 5.63 to 3.82 ns, and the frequency and the tap lags moved by less
-than 0.03% and 0.1 deg. The case stands in `signoff/pending` until x4 is resized.
+than 0.03% and 0.1 deg. x4 is now its own leaf cell, `con_inv_loop_wide`, with that
+wider pair, drawn in the n8 row of the loop. `signoff run signoff/con_core.toml` then
+passed with core_step 0.42 to 0.66 deg, and the start from enable gave 2.52 ns at
+ff_hot_lv and 3.82 ns at ss_hot_bcs (`signoff sim benches/crossings.toml startup
+--samples 0`). The case is kept as the row startup_ff_hot_lv: the start from enable at
+the ff corner, 1.08 V and 125 C, run in every sign-off.
 
 ## Tap buffer delay
 
