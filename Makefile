@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl layout rules test reading signoff crossings clean
+.PHONY: all setup netlists rtl layout rules test reading signoff crossings flow clean
 
 all: netlists rtl layout
 
@@ -49,6 +49,10 @@ reading: setup all
 
 signoff: all
 	signoff run signoff/frecon.toml
+
+# Run the controller through the kit's OpenROAD flow and read its final reports
+flow:
+	$(PYTHON) benches/flow.py
 
 # Run the shortest bench of each block at the crossings, outside CI
 crossings: all

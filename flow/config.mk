@@ -33,10 +33,9 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FRECON_FLOW)/tracks.tcl
 export FASTROUTE_TCL = $(FRECON_FLOW)/fastroute.tcl
 
-# Filler and metal fill
+# Filler
 # Decap cells placed as filler break the routing rules, so fill with plain cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export USE_FILL = 1
 
 # Report slack per corner once the final parasitics are read
 export POST_FINAL_REPORT_TCL = $(FRECON_FLOW)/corner_report.tcl

@@ -1,0 +1,6 @@
+current_design frecon_ctrl
+create_clock -name clk -period 10.0000 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+set_input_delay 0.8000 -clock [get_clocks {clk}] -max [get_ports {cap_s[0]}]
