@@ -2,6 +2,7 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
@@ -14,9 +15,10 @@ all: netlists rtl layout
 # Install the Python packages and look for the tools
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in xschem ngspice iverilog magic signoff; do \
+	@for tool in xschem ngspice iverilog magic yosys openroad klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "missing PDK: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@test -f $(FLOW_HOME)/Makefile || { echo "missing flow: $(FLOW_HOME)"; exit 1; }
 
 netlists: $(NETLISTS)
 

@@ -9,8 +9,11 @@ config=$root/flow/config.mk
 platform=ihp-sg13g2
 threads=${FLOW_THREADS:-1}
 
-: "${FLOW_HOME:?FLOW_HOME must point at the flow of the kit}"
-command -v klayout >/dev/null || { echo "missing tool: klayout"; exit 1; }
+: "${FLOW_HOME:=/opt/orfs/flow}"
+test -f "$FLOW_HOME/Makefile" || { echo "missing flow: $FLOW_HOME/Makefile"; exit 1; }
+for tool in yosys openroad klayout; do
+  command -v $tool >/dev/null || { echo "missing tool: $tool"; exit 1; }
+done
 
 # Start from an empty work folder
 rm -rf "$work"
