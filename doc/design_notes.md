@@ -237,6 +237,64 @@ and 2.4 GHz the window holds a whole number of q periods, so the same wrong offs
 at both window edges cancels. Most settings of the testbench now use nearby
 frequencies (0.6055, 1.113, 1.2096 and 2.3958 GHz), and one keeps 1.1 GHz.
 
+## Controller flow
+
+The controller goes through the kit's stock OpenROAD flow (platform ihp-sg13g2) by
+one script, `flow/run.sh`, with its settings in `flow/config.mk` and its constraints in
+`flow/frecon_ctrl.sdc`. It synthesizes `rtl/frecon_ctrl.sv` with the slang front end,
+places, builds the clock trees, routes, extracts the parasitics with OpenRCX and runs
+the kit's KLayout rule deck on the final GDS. Everything it writes stays under
+`build/flow/`. You run it with `make flow`, which also reads the final reports and
+prints the figures. The sign-off bench `flow` does the same in every sign-off run.
+
+The flow repairs and reports the slow corner (1.08 V, 125 C) and the fast corner
+(1.32 V, -40 C) in one session, with every delay derated by 5% early and late.
+
+| port or path | constraint | reason |
+|---|---|---|
+| clk | 10 ns | reference clock |
+| q | 1.667 ns | a quarter of the mesh at 2.4 GHz |
+| cap_taps, cap_s, cap_h | input delay 0.1 to 0.8 ns | clock buffers and clock-to-output of the capture rank |
+| other inputs | input delay 0.1 to 2.0 ns | the processor's registers on clk |
+| outputs | output delay 0 to 2.0 ns | the processor's registers on clk |
+| R and F to the clk domain | at most 0.521 ns, no hold check | settle within 1.25 mesh periods of the q edge |
+| rst_n to R and F | false path | the counters run freely and only differences are read |
+
+The bound on R and F counts the latency of both clock trees, so it holds at the clock
+pin of the flip-flop that samples the counter. Without the clk tree's latency the
+bound could not be met at the slow corner, where the counter's clock-to-output delay
+alone takes 0.33 ns.
+
+### Results
+
+The figures below come from the routed layout with OpenRCX parasitics, made by
+`signoff sim signoff/frecon.toml flow --corner tt` on the RTL of commit 7e46337.
+
+| corner | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| slow | 0.124 | 0.194 |
+| fast | 0.339 | 0.097 |
+
+| figure | value |
+|---|---|
+| standard cells | 1294 (135 flip-flops, 66 clock buffers and inverters, 138 repair buffers) |
+| cell area | 19,227 um2 |
+| die | 260.5 um by 260.5 um |
+| routing, antenna and rule violations | 0, 0 and 0 |
+| global density items | 14, not counted |
+| CPU time of the flow and the rule check | 5.0 minutes on one thread |
+
+The worst setup path at the slow corner is the copy from R to F on the falling edge
+of q (half a q period). The crossing of R into the clk domain follows with 0.13 ns.
+At the fast corner the removal check of rst_n and the synchronizer of start keep the
+least hold slack, about 0.10 ns each.
+
+The kit's rule deck also checks the global density of Activ, Metal1 to Metal5 and the
+two top metals, which only the whole chip can meet after its fill. On the block it
+flags each of these rules once, over the whole die. The bench prints these items as
+`density_items` and leaves them out of `violations`, so density is not checked on
+the block.
+
 ## Benches
 
 **The start-up bench set no random state on the outer nodes.** It named them as
