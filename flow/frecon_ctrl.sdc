@@ -58,3 +58,12 @@ set_false_path -hold -from [get_clocks q] -to [get_clocks clk]
 # The counters run freely and only their difference over a window is read, so the
 # release of rst_n may fall anywhere in a q period.
 set_false_path -from [get_ports rst_n] -to [get_clocks q]
+
+# Test output
+# In test mode tout is bit 5 of R gated by the synchronized test_en, a clock for the
+# tester's counter. Time it against q so that it follows its q edge within one q
+# period, and its gate against clk. Neither clock times the other's part of it.
+set_output_delay -clock q -max 0.0 [get_ports tout] -add_delay
+set_output_delay -clock q -min 0.0 [get_ports tout] -add_delay
+set_false_path -from [get_clocks q] -through [get_ports tout] -to [get_clocks clk]
+set_false_path -from [get_clocks clk] -through [get_ports tout] -to [get_clocks q]
