@@ -85,14 +85,17 @@ list of what is not met yet, each row with its reason and best figure.
 ## Using the project
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
-its OSDI models, xschem, Icarus Verilog, Python 3 and `signoff`. Two commands do all
-the set-up on a fresh machine:
+its OSDI models, xschem, Icarus Verilog, Python 3 and `signoff`. The controller's
+flow also needs Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`
+(default `/opt/orfs/flow`). Two commands do all the set-up on a fresh machine:
 
 ```
 make reading    # one reading of the whole macro at typical, mode m3
 make test       # the tests of the measurement scripts and the controller
 ```
 
+`make flow` runs the controller through the kit's OpenROAD flow to a routed layout
+under `build/flow/` and prints its violations and slack (about 5 CPU minutes).
 `make signoff` runs the whole sign-off (about 180 CPU minutes). `.ci/run` is
 what CI runs.
 
@@ -101,6 +104,7 @@ what CI runs.
 | `xschem/` | leaf cells (inverters, transmission gate, tap buffer, header, TSPC stage, clock-input copy) |
 | `spice/` | the levels above: `con_mesh`, `con_core`, `tspc_div4`, `frecon_analog`, `capture_rank`, `frecon` |
 | `rtl/` | `frecon_ctrl`, the controller |
+| `flow/` | the controller's flow script, its settings and its constraints |
 | `sim/` | the controller's co-simulation wrapper and its testbench |
 | `benches/` | sign-off benches (ngspice decks and their Python scripts) |
 | `meas/` | frequency, phase, settling, current and reading measurements |
