@@ -295,6 +295,11 @@ flags each of these rules once, over the whole die. The bench prints these items
 `density_items` and leaves them out of `violations`, so density is not checked on
 the block.
 
+The flow runs no LVS of the routed block, because the flow's `make lvs` fails as
+installed. The per-corner slack and the worst paths of each corner are in
+`build/flow/reports/ihp-sg13g2/frecon_ctrl/base/`, in `6_corners.rpt` and the
+`6_paths_*.rpt` files.
+
 ## Benches
 
 **The start-up bench set no random state on the outer nodes.** It named them as
