@@ -16,38 +16,16 @@ module frecon_taps (
     localparam logic [47:0] ORDER = {4'd5, 4'd10, 4'd3, 4'd8, 4'd1, 4'd6,
                                      4'd11, 4'd4, 4'd9, 4'd2, 4'd7, 4'd0};
 
-    // Keep edge times off the exact event phase
-    localparam real NUDGE = 1.0e-9;
+    // Keep edge times off the exact event phase, in twelfths
+    localparam real NUDGE = 1.0e-6;
 
-    function automatic int position_of(input int node);
-        position_of = 0;
-        for (int j = 0; j < 12; j++)
-            if (ORDER[4 * j +: 4] == 4'(node)) position_of = j;
-    endfunction
+    int node_of [12];
+
+    initial
+        for (int j = 0; j < 12; j++) node_of[j] = ORDER[4 * j +: 4];
 
     function automatic real fraction(input real x);
         fraction = x - $floor(x);
-    endfunction
-
-    // Set every tap from the phase, in periods since t0 rose
-    function automatic logic [11:0] tap_levels(input real phase, input real high);
-        for (int k = 0; k < 12; k++)
-            tap_levels[k] = fraction(phase - position_of(k) / 12.0 + NUDGE) < high;
-    endfunction
-
-    // Find the next rising or falling tap edge after phase
-    function automatic real next_edge(input real phase, input real high);
-        real base, candidate;
-        base = $floor(phase);
-        next_edge = base + 2.0;
-        for (int j = 0; j < 12; j++) begin
-            for (int n = -1; n <= 1; n++) begin
-                candidate = base + n + j / 12.0;
-                if (candidate > phase + NUDGE && candidate < next_edge) next_edge = candidate;
-                candidate = candidate + high;
-                if (candidate > phase + NUDGE && candidate < next_edge) next_edge = candidate;
-            end
-        end
     endfunction
 
     function automatic real clamp_duty(input real value);
@@ -69,44 +47,60 @@ module frecon_taps (
     // build up. A change of run, freq_hz or duty ends the wait early and moves the
     // anchor, so the phase advances at the old frequency up to the change.
     always begin : mesh
-        real phase, anchor_phase, anchor_time, target, wait_ps, high, rate;
-        bit  interrupted;
+        real    phase, anchor_phase, anchor_time, wait_ps, high, rate;
+        real    rise_at, fall_at, target;
+        longint rise_index, fall_index;
+        bit     interrupted;
         taps = 12'd0;
         wait (run === 1'b1);
         anchor_phase = 0.0;
         anchor_time  = $realtime;
-        phase = 0.0;
-        high  = clamp_duty(duty);
-        rate  = freq_hz;
-        taps  = tap_levels(phase, high);
+        phase        = 0.0;
+        rate         = freq_hz;
+        interrupted  = 1'b1;
         while (run === 1'b1) begin
-            target = next_edge(phase, high);
-            interrupted = 1'b0;
-            if (rate > 0.0) begin
-                wait_ps = anchor_time + (target - anchor_phase) / rate * 1.0e12 - $realtime;
-                fork
-                    #(wait_ps);
-                    begin
-                        @(run or freq_hz or duty);
-                        interrupted = 1'b1;
-                    end
-                join_any
-                disable fork;
+
+            // Set every tap after a change, else only the taps of this edge
+            high = clamp_duty(duty);
+            if (interrupted) begin
+                for (int j = 0; j < 12; j++)
+                    taps[node_of[j]] = fraction(phase - j / 12.0 + NUDGE / 12.0) < high;
             end else begin
-                @(run or freq_hz or duty);
-                interrupted = 1'b1;
+                if (rise_at <= target + 1.0e-12) taps[node_of[rise_index % 12]] = 1'b1;
+                if (fall_at <= target + 1.0e-12) taps[node_of[(fall_index % 12 + 12) % 12]] = 1'b0;
+            end
+
+            // Find the next rising and falling edges, in twelfths
+            rise_index = longint'($floor(12.0 * phase + NUDGE)) + 1;
+            fall_index = longint'($floor(12.0 * (phase - high) + NUDGE)) + 1;
+            rise_at = rise_index / 12.0;
+            fall_at = fall_index / 12.0 + high;
+            target  = (rise_at < fall_at) ? rise_at : fall_at;
+
+            // Wait for it at the present frequency
+            interrupted = 1'b0;
+            wait_ps = (rate > 0.0) ? anchor_time + (target - anchor_phase) / rate * 1.0e12 - $realtime
+                                   : 1.0e12;
+            begin : pause
+                if (wait_ps > 0.0) #(wait_ps);
             end
             if (interrupted) begin
                 phase = anchor_phase + ($realtime - anchor_time) * 1.0e-12 * rate;
                 anchor_phase = phase;
                 anchor_time  = $realtime;
                 rate = freq_hz;
-            end else begin
+            end else if (rate > 0.0) begin
                 phase = target;
+            end else begin
+                interrupted = 1'b1;
             end
-            high = clamp_duty(duty);
-            if (run === 1'b1) taps = tap_levels(phase, high);
         end
+    end
+
+    // End the pause early on a change of the inputs
+    always @(run or freq_hz or duty) begin
+        mesh.interrupted = 1'b1;
+        disable mesh.pause;
     end
 
     // Johnson divide-by-4 on t6, states 11, 10, 00, 01

@@ -67,9 +67,19 @@ module frecon_ctrl (
     logic signed [17:0] total;
     logic [15:0] reading;
 
-    // Hold test output and scan chain low
-    assign tout     = 1'b0;
-    assign scan_out = 1'b0;
+    // Scan chain of the raw words, scan_out first
+    localparam int SCAN_BITS = 64;
+    logic [SCAN_BITS-1:0] raw_words;
+    logic [SCAN_BITS-1:0] shifted;
+
+    assign raw_words = {taps_a, s_a, h_a, rise_a, fall_a, taps_b, s_b, h_b, rise_b, fall_b};
+    assign shifted   = {raw_words[SCAN_BITS-2:0], scan_in};
+    assign scan_out  = raw_words[SCAN_BITS-1];
+
+    // Bring out q divided by 64 in test mode
+    // Bit 5 of R toggles every 32 rising edges of q. Its gate comes from the
+    // synchronized test_en, so tout starts and stops only at clk edges.
+    assign tout = test_sync[1] & rise_count[5];
 
     // Majority of three on a ring of 12
     function automatic logic [11:0] smooth(input logic [11:0] word);
@@ -225,7 +235,12 @@ module frecon_ctrl (
             fall_a      <= 8'd0;
             fall_b      <= 8'd0;
         end else begin
-            mode <= (state == IDLE) ? mode_sync[1] : mode_held;
+            mode <= (state == IDLE || test_sync[1]) ? mode_sync[1] : mode_held;
+
+            // Shift the raw words between readings
+            // scan_en and scan_in are taken as synchronous to clk, from the tester.
+            if (state == IDLE && scan_en)
+                {taps_a, s_a, h_a, rise_a, fall_a, taps_b, s_b, h_b, rise_b, fall_b} <= shifted;
 
             if (state != IDLE && disturbed) begin
                 state  <= IDLE;
