@@ -48,7 +48,7 @@ def test_tap_model_catches_swapped_delays(tmp_path):
 def test_tap_model_catches_double_frequency(tmp_path):
     # Run the copy's phase field twice as fast
     source = SOURCES[1].read_text()
-    doubled = source.replace("rate         = freq_hz;", "rate         = 2.0 * freq_hz;")
+    doubled = re.sub(r"rate(\s*)= freq_hz;", r"rate\1= 2.0 * freq_hz;", source)
     assert doubled != source
     copy = tmp_path / "frecon_taps.sv"
     copy.write_text(doubled)
