@@ -1,46 +1,65 @@
-"""Controller testbench in Icarus."""
+"""Controller bench: its log reader and a whole run in Icarus."""
 
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-# The bench goes first so that its timescale also covers the RTL
-SOURCES = [ROOT / "sim" / "tb_frecon_ctrl.sv", ROOT / "rtl" / "frecon_ctrl.sv"]
+CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(ROOT))
+
+from benches import ctrl  # noqa: E402
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} not found on PATH")
-    return path
+def test_reads_a_passing_log():
+    found = ctrl.parse((CASES / "ctrl_pass.log").read_text())
+    print("passing log:", found)
+    assert found["passed"] == 1350
+    assert found["failures"] == 0
+    assert found["unknown_outputs"] == 0
+    assert len(found["misses"]) == 2
+    assert found["misses"][1].startswith("region s_half before t6, outside")
+
+
+def test_counts_failures_and_unknown_outputs():
+    found = ctrl.parse((CASES / "ctrl_fail.log").read_text())
+    print("failing log:", found)
+    assert found["failures"] == 2
+    assert found["unknown_outputs"] == 3
+    assert found["failed"][0] == "outputs known after reset"
+    assert len(found["misses"]) == 1
+
+
+def test_a_log_without_summary_fails():
+    with pytest.raises(ctrl.BenchError, match="summary"):
+        ctrl.parse((CASES / "ctrl_no_summary.log").read_text())
+
+
+def test_a_garbled_log_fails():
+    # The reset count is not a number and one FAIL line is not counted
+    with pytest.raises(ctrl.BenchError):
+        ctrl.parse((CASES / "ctrl_garbled.log").read_text())
+
+
+def test_an_empty_log_fails():
+    with pytest.raises(ctrl.BenchError):
+        ctrl.parse("")
+
+
+def test_a_missing_source_fails(tmp_path):
+    with pytest.raises(ctrl.BenchError, match="iverilog failed"):
+        ctrl.run(tmp_path, [tmp_path / "missing.sv", *ctrl.SOURCES[1:]])
 
 
 def test_controller_bench(tmp_path):
-    image = tmp_path / "tb_frecon_ctrl.vvp"
+    found = ctrl.parse(ctrl.run(tmp_path))
+    print("bench:", {key: found[key] for key in ("passed", "failures", "unknown_outputs")})
+    assert found["failures"] == 0, "\n".join(found["failed"])
+    assert found["unknown_outputs"] == 0
+    assert found["passed"] > 1300
 
-    # Compile the controller with its bench
-    print("compiling", *[str(s.relative_to(ROOT)) for s in SOURCES])
-    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), *map(str, SOURCES)],
-                   check=True, cwd=tmp_path)
-
-    # Run it and keep the log beside the image
-    print("running the bench")
-    result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=900)
-    (tmp_path / "tb_frecon_ctrl.log").write_text(result.stdout + result.stderr)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-
-    # Read the summary line
-    summary = re.findall(r"^(\d+) passed, (\d+) failed$", result.stdout, re.MULTILINE)
-    assert len(summary) == 1, "no summary line from the bench"
-    passed, failed = map(int, summary[0])
-    unknown = re.findall(r"^unknown outputs after reset: (\d+)$", result.stdout, re.MULTILINE)
-    assert len(unknown) == 1, "no reset result from the bench"
-    assert failed == 0, "\n".join(l for l in result.stdout.splitlines() if l.startswith("FAIL"))
-    assert passed > 900
-    assert int(unknown[0]) == 0
+    # Every region edge has its outside case, and each missed by a whole period
+    assert len(found["misses"]) == 5
+    for miss in found["misses"]:
+        assert "worst |error| 11." in miss or "worst |error| 12." in miss, miss

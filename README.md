@@ -41,13 +41,45 @@ The reported frequency is periods_x12 / (12 x 200 ns).
 | en | input | turns the header and the mesh on |
 | start | input | starts one reading (rising edge) |
 | mode_req | input | 0 selects m3, 1 selects m5 |
-| test_en | input | test mode (not built yet) |
-| scan_en, scan_in | input | scan of the held raw count (not built yet) |
+| test_en | input | test mode |
+| scan_en, scan_in | input | shift the raw words of the last reading, synchronous to clk |
 | periods_x12[15:0] | output | mesh periods in the window, in twelfths |
 | done | output | reading valid |
 | err | output | the reading was disturbed or its capture was not decodable |
-| tout | output | f/256 in test mode (not built yet, driven low) |
-| scan_out | output | scan chain output (not built yet, driven low) |
+| tout | output | f/256 in test mode, low otherwise |
+| scan_out | output | scan chain output |
+
+## Test mode and scan
+
+With test_en high the controller applies mode_req to the mesh at once, also during a
+reading, and tout carries q divided by 64, which is the mesh frequency divided by 256,
+for the tester's counter. tout is bit 5 of the coarse counter R gated by the
+synchronized test_en, so it is low out of test mode. A reading still runs in test
+mode, and a change of test_en or mode_req during it ends it with done and err.
+
+The scan chain is made of the 64 raw words that the last reading took at t_a and t_b.
+While scan_en is high and no reading runs, every rising clk edge shifts the chain by
+one bit towards scan_out, and scan_in enters at the far end. Before the first shift
+scan_out shows shift 0 of the table below, and after 64 shifts the chain holds what
+was shifted in. periods_x12, done and err are not changed by a shift, and the next
+reading overwrites the chain.
+
+| shift | register | bits, first to last |
+|---|---|---|
+| 0 to 11 | taps at t_a | t11 down to t0 |
+| 12 to 13 | s at t_a | s1, s0 |
+| 14 to 15 | s_half at t_a | h1, h0 |
+| 16 to 23 | R at t_a | bit 7 down to bit 0 |
+| 24 to 31 | F at t_a | bit 7 down to bit 0 |
+| 32 to 43 | taps at t_b | t11 down to t0 |
+| 44 to 45 | s at t_b | s1, s0 |
+| 46 to 47 | s_half at t_b | h1, h0 |
+| 48 to 55 | R at t_b | bit 7 down to bit 0 |
+| 56 to 63 | F at t_b | bit 7 down to bit 0 |
+
+The taps, s and s_half are the words of the capture rank. R and F are the coarse
+counters as sampled on the same clk edge, so you can form the reading again from the
+chain.
 
 ## Results
 
@@ -101,7 +133,8 @@ what CI runs.
 | `xschem/` | leaf cells (inverters, transmission gate, tap buffer, header, TSPC stage, clock-input copy) |
 | `spice/` | the levels above: `con_mesh`, `con_core`, `tspc_div4`, `frecon_analog`, `capture_rank`, `frecon` |
 | `rtl/` | `frecon_ctrl`, the controller |
-| `sim/` | the controller's co-simulation wrapper and its testbench |
+| `model/` | `frecon_taps`, the event model of the mesh taps and the prescaler |
+| `sim/` | the controller's co-simulation wrapper, its testbench and that of the tap model |
 | `benches/` | sign-off benches (ngspice decks and their Python scripts) |
 | `meas/` | frequency, phase, settling, current and reading measurements |
 | `tests/` | tests, with their inputs in `tests/cases/` |
