@@ -299,16 +299,26 @@ module tb_frecon_ctrl;
     endtask
 
     // Step t_a across one tap edge in 0.5 ps steps, in every prescaler state
-    // reference is the edge's phase in periods (0.5 for t6, 1.0 for t0). Inside the
-    // region every reading must hold; outside it the case is an expected miss, and a
-    // case that then does not miss is a failure, since the edge would be misplaced.
-    task automatic region(input string name, input bit steady, input real freq_ghz,
-                          input real high, input real s_ps, input real h_ps, input real reference);
-        real error, worst;
+    // reference is the edge's phase in periods, 0.5 for t6 and 1.0 for t0. Around t6
+    // the margins are those of s after t6 and s_half before t6, around t0 those of s
+    // before t0 and s_half after t0. Inside the region every reading must hold.
+    // Outside it the case is an expected miss, and a case that then does not miss is
+    // a failure, since the edge would be misplaced.
+    task automatic region(input string name, input real freq_ghz, input real high,
+                          input real s_ps, input real h_ps, input real cq_ps,
+                          input real window_ps, input real reference);
+        real error, worst, half, h_at, first, second, margin;
         bit  ok;
+        bit  steady;
         int  fails;
+        half  = 500.0 / freq_ghz;
+        h_at  = h_ps + (high - 0.5) * 2.0 * half;
+        first  = (reference < 0.75) ? s_ps - window_ps : half - s_ps - window_ps;
+        second = (reference < 0.75) ? half - h_at - window_ps : h_at - window_ps;
+        margin = (first < second) ? first : second;
+        steady = margin > 0.0;
         mode_req = 1'b0;
-        restart(freq_ghz, high, s_ps, h_ps, CQ_FF, WINDOW_FF, 0.0, 2'b00);
+        restart(freq_ghz, high, s_ps, h_ps, cq_ps, window_ps, 0.0, 2'b00);
         worst = 0.0;
         fails = 0;
         for (int i = 0; i < 49; i++) begin
@@ -316,17 +326,17 @@ module tb_frecon_ctrl;
             if (!ok) fails++;
             if (error > worst || -error > worst) worst = error < 0.0 ? -error : error;
             if (steady)
-                check(ok, $sformatf("region %s f=%.4f GHz duty=%.2f d_s %.1f ps d_h %.1f ps t_a %+.1f ps: %0d, error %.3f",
+                check(ok, $sformatf("region %s f=%.4f GHz duty=%.4f d_s %.1f ps d_h %.1f ps t_a %+.1f ps: %0d, error %.3f",
                                     name, freq_ghz, high, s_ps, h_ps, 0.5 * i - 12.0, periods_x12, error));
         end
         if (steady) begin
-            $display("region %s, inside: f=%.4f GHz duty=%.2f d_s %.1f ps d_h %.1f ps: %0d of 49 failed, worst |error| %.3f twelfths",
-                     name, freq_ghz, high, s_ps, h_ps, fails, worst);
+            $display("region %s, inside: f=%.4f GHz duty=%.4f d_s %.1f ps d_h %.1f ps window %.0f ps, margins %.1f and %.1f ps: %0d of 49 failed, worst |error| %.3f twelfths",
+                     name, freq_ghz, high, s_ps, h_ps, window_ps, first, second, fails, worst);
         end else begin
             check(fails > 0, $sformatf("region %s, outside: no reading missed", name));
             if (fails > 0) misses++;
-            $display("expected miss: region %s, outside: f=%.4f GHz duty=%.2f d_s %.1f ps d_h %.1f ps: %0d of 49 readings off, worst |error| %.3f twelfths",
-                     name, freq_ghz, high, s_ps, h_ps, fails, worst);
+            $display("expected miss: region %s, outside: f=%.4f GHz duty=%.4f d_s %.1f ps d_h %.1f ps window %.0f ps, margins %.1f and %.1f ps: %0d of 49 readings off, worst |error| %.3f twelfths",
+                     name, freq_ghz, high, s_ps, h_ps, window_ps, first, second, fails, worst);
         end
     endtask
 
@@ -520,15 +530,38 @@ module tb_frecon_ctrl;
         // more than 54 ps after t6 rises and 54 ps before t0 rises, and s_half more
         // than 54 ps after t0 rises and 54 ps before t6 rises.
         $display("region of the prescaler delays at 2.3958 GHz, window 54 ps");
-        region("s after t6",     1'b1, 2.3958, 0.50,  59.0, 100.0, 0.5);
-        region("s after t6",     1'b0, 2.3958, 0.50,  49.0, 100.0, 0.5);
-        region("s before t0",    1'b1, 2.3958, 0.50, 149.7, 100.0, 1.0);
-        region("s before t0",    1'b0, 2.3958, 0.50, 159.7, 100.0, 1.0);
-        region("s_half after t0",  1'b1, 2.3958, 0.47, 100.0,  71.5, 1.0);
-        region("s_half after t0",  1'b0, 2.3958, 0.47, 100.0,  61.5, 1.0);
-        region("s_half before t6", 1'b1, 2.3958, 0.53, 100.0, 136.9, 0.5);
-        region("s_half before t6", 1'b0, 2.3958, 0.53, 100.0, 146.9, 0.5);
-        region("s_half at 190 ps and 55% duty", 1'b0, 2.3958, 0.55, 100.0, 190.0, 0.5);
+        region("s after t6",       2.3958, 0.50,  59.0, 100.0, CQ_FF, WINDOW_FF, 0.5);
+        region("s after t6",       2.3958, 0.50,  49.0, 100.0, CQ_FF, WINDOW_FF, 0.5);
+        region("s before t0",      2.3958, 0.50, 149.7, 100.0, CQ_FF, WINDOW_FF, 1.0);
+        region("s before t0",      2.3958, 0.50, 159.7, 100.0, CQ_FF, WINDOW_FF, 1.0);
+        region("s_half after t0",  2.3958, 0.47, 100.0,  71.5, CQ_FF, WINDOW_FF, 1.0);
+        region("s_half after t0",  2.3958, 0.47, 100.0,  61.5, CQ_FF, WINDOW_FF, 1.0);
+        region("s_half before t6", 2.3958, 0.53, 100.0, 136.9, CQ_FF, WINDOW_FF, 0.5);
+        region("s_half before t6", 2.3958, 0.53, 100.0, 146.9, CQ_FF, WINDOW_FF, 0.5);
+        region("s_half at 190 ps and 55% duty", 2.3958, 0.55, 100.0, 190.0, CQ_FF, WINDOW_FF, 0.5);
+
+        // Prescaler delays of each corner from the freq bench, extracted core
+        // The early case takes the earliest change of s and of s_half (s_after_ps and
+        // h_after_ps), the late case the latest (from s_before_ps and h_before_ps),
+        // over both modes, at the m3 frequency and mean duty. ss_cold has no Liberty of
+        // its own, so it takes the slow corner's window.
+        $display("region at the prescaler delays of each corner");
+        region("tt early",      0.91674, 0.51546,  82.99, 131.18, CQ_TT, WINDOW_TT, 0.5);
+        region("tt early",      0.91674, 0.51546,  82.99, 131.18, CQ_TT, WINDOW_TT, 1.0);
+        region("tt late",       0.91674, 0.51546, 136.43, 190.57, CQ_TT, WINDOW_TT, 0.5);
+        region("tt late",       0.91674, 0.51546, 136.43, 190.57, CQ_TT, WINDOW_TT, 1.0);
+        region("ss_hot early",  0.57658, 0.51453, 131.35, 204.29, CQ_SS, WINDOW_SS, 0.5);
+        region("ss_hot early",  0.57658, 0.51453, 131.35, 204.29, CQ_SS, WINDOW_SS, 1.0);
+        region("ss_hot late",   0.57658, 0.51453, 215.45, 296.89, CQ_SS, WINDOW_SS, 0.5);
+        region("ss_hot late",   0.57658, 0.51453, 215.45, 296.89, CQ_SS, WINDOW_SS, 1.0);
+        region("ss_cold early", 0.68367, 0.51990, 134.85, 208.33, CQ_SS, WINDOW_SS, 0.5);
+        region("ss_cold early", 0.68367, 0.51990, 134.85, 208.33, CQ_SS, WINDOW_SS, 1.0);
+        region("ss_cold late",  0.68367, 0.51990, 225.19, 301.29, CQ_SS, WINDOW_SS, 0.5);
+        region("ss_cold late",  0.68367, 0.51990, 225.19, 301.29, CQ_SS, WINDOW_SS, 1.0);
+        region("ff_cold early", 1.3645,  0.52061,  55.06,  88.01, CQ_FF, WINDOW_FF, 0.5);
+        region("ff_cold early", 1.3645,  0.52061,  55.06,  88.01, CQ_FF, WINDOW_FF, 1.0);
+        region("ff_cold late",  1.3645,  0.52061,  89.77, 127.59, CQ_FF, WINDOW_FF, 0.5);
+        region("ff_cold late",  1.3645,  0.52061,  89.77, 127.59, CQ_FF, WINDOW_FF, 1.0);
 
         // Disturb readings
         $display("err cases");

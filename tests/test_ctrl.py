@@ -59,7 +59,8 @@ def test_controller_bench(tmp_path):
     assert found["unknown_outputs"] == 0
     assert found["passed"] > 1300
 
-    # Every region edge has its outside case, and each missed by a whole period
-    assert len(found["misses"]) == 5
+    # Every region edge has its outside case, the ss corners miss at the early s edge,
+    # and each miss is a whole period
+    assert len(found["misses"]) == 7
     for miss in found["misses"]:
         assert "worst |error| 11." in miss or "worst |error| 12." in miss, miss
