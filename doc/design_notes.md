@@ -237,6 +237,103 @@ and 2.4 GHz the window holds a whole number of q periods, so the same wrong offs
 at both window edges cancels. Most settings of the testbench now use nearby
 frequencies (0.6055, 1.113, 1.2096 and 2.3958 GHz), and one keeps 1.1 GHz.
 
+## Test mode and scan
+
+tout is bit 5 of the coarse counter R, which toggles every 32 rising edges of q, gated
+by the synchronized test_en. A tout gated by test_en directly would start and stop at
+any moment, so the gate follows the synchronizer and tout changes at a clk edge when
+test mode starts or ends. In test mode the mode line follows the synchronized mode_req
+in every state of the controller, also during a reading, which then ends with err.
+
+The scan chain is the 64 flip-flops of the raw words themselves, so it adds no
+storage, only a multiplexer at each input. It shifts only between readings, because a
+shift during a window would change the words that the reading is formed from. The
+controller still goes through Yosys (`read_slang`, `synth -top frecon_ctrl`) with no
+error or warning of its own, at 875 generic cells. The kit's OpenROAD flow has not been
+run on it.
+
+The ctrl bench checks test mode in Icarus. Out of test mode tout stayed low for 600
+mesh periods. In test mode one tout period was 256.000 mesh periods at 0.6055 and at
+2.3958 GHz. Six scan checks, after a reading in test mode at 1.2096 GHz, after four
+readings at 2.3958 GHz and after one at 0.6055 GHz, read back the words that the
+capture rank model took at t_a and t_b and the counters as a reference counter saw
+them. The 64 random bits that were shifted in came out after them, and periods_x12 was
+kept.
+
+The macro still reads with the new controller. `signoff sim signoff/frecon.toml
+reading_m3 --corner tt` on the extracted core gave READING_FIGURES.
+
+## Controller bench
+
+The ctrl bench (`benches/ctrl.py`, testbench `sim/tb_frecon_ctrl.sv`) runs the
+controller's RTL in Icarus against `frecon_taps`, an event model of the 12 taps, the
+Johnson prescaler on t6 and its copy on the falling edge of t6. The model takes the
+frequency, the duty of each tap and the two prescaler delays as inputs, so the bench
+can set them freely. A capture rank model takes the taps exactly at each clk edge and
+hands them on after the kit flop's clock-to-output delay. A prescaler bit that changes
+less than the kit flop's setup and hold window from the edge, on either side, is taken
+at random from a fixed seed. That is the pessimistic view, since either of two flops
+of the rank may sample anywhere in its own window.
+
+| corner of the Liberty (sg13g2_dfrbpq_1, smallest slews) | setup (ps) | hold (ps) | window (ps) | clock to output in the bench (ps) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 112 | -34 | 78 | 190 |
+| slow_1p08V_125C | 191 | -49 | 142 | 290 |
+| fast_1p32V_m40C | 76 | -22 | 54 | 105 |
+
+The bench holds every reading to 12 (t_b - t_a) f within one twelfth. It sweeps t_a
+across one q period in 24 steps, from each of the four prescaler start states, at 11
+settings from 0.6 to 2.4 GHz in both modes, at 47 to 53% duty, with q delays of 0 to
+500 ps, and twice more with a bubble next to the front. It also covers every err case
+(en low, test_en raised and dropped, mode_req changed in and before the window, and an
+undecodable capture), the start with en low, the reset in a window, and the reset test
+with every input unknown. `signoff sim signoff/frecon.toml ctrl` gave failures 0 and
+unknown_outputs 0, with 2038 checks passed and 7 expected misses, in 107 s.
+
+The controller reads s for r of 0 to 5 and s_half for r of 6 to 11. This choice holds
+while s changes more than one window after t6 rises and more than one window before t0
+rises, and s_half more than one window after t0 rises and more than one window before
+t6 rises. The table gives these four margins at each corner from the freq bench
+(`signoff sim signoff/frecon.toml freq --corner C`, extracted core, prescaler and tap
+loads on the schematic), as the least gap over both modes less the window. ss_cold has
+no Liberty of its own, so it takes the slow window.
+
+| corner | f m3 (GHz) | t6 duty (%) | s after t6 rises (ps) | s_half after t6 falls (ps) | window (ps) | s after t6 | s before t0 | s_half after t0 | s_half before t6 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.917 | 51.5 | 83 to 136 | 131 to 191 | 78 | 5.0 | 331.0 | 70.0 | 260.0 |
+| ss_hot | 0.577 | 51.4 | 131 to 215 | 204 to 297 | 142 | -10.7 | 509.7 | 87.5 | 403.1 |
+| ss_cold | 0.684 | 52.0 | 135 to 225 | 208 to 301 | 142 | -7.2 | 364.2 | 95.4 | 258.9 |
+| ff_cold | 1.365 | 52.1 | 55 to 90 | 88 to 128 | 54 | 1.1 | 222.7 | 49.1 | 169.7 |
+
+The delays are the earliest and latest change over both bits and both modes, taken
+back from the gaps that the freq bench prints (s_after_ps, s_before_ps, h_after_ps and
+h_before_ps). The bench runs each corner's earliest and latest delays across t6 and t0
+in 0.5 ps steps. At ss_hot 14 of 49 readings and at ss_cold 8 of 49 lost a whole period
+(11.8 twelfths), so the s edge misses at both slow corners, and these two cases are
+listed as misses. Note that the margin of the design review counts the hold time alone
+against the change of s (55 + 22 = 77 ps at ff_cold). Here the whole window counts,
+because the t6 flop that decides r can itself be read either way within its window.
+
+Reading s for r of 0 to 4 and s_half for r of 5 to 11 would move one twelfth (61 to
+145 ps) from the s_half-before-t6 margin to the s-after-t6 margin. By the table the s
+margin would then be 95.9, 133.8, 114.7 and 62.2 ps (tt, ss_hot, ss_cold, ff_cold) and
+the s_half margin 169.1, 258.6, 137.0 and 108.6 ps, so the least margin at every corner
+would be that of s_half after t0 (49.1 ps at ff_cold). The split is the architecture's
+and was not changed.
+
+The region itself is checked at 2.3958 GHz with the fast window of 54 ps, a case 5 ps
+inside and a case 5 ps outside each of the four edges. Every inside case held, and
+every outside case lost a whole period in 3 to 9 of 49 readings. With 55% duty a d_h of
+190 ps puts the change of s_half 2.2 ps after t6 rises, and 18 of 49 readings lost a
+period. The outside cases are printed as expected misses and not counted in failures.
+An outside case that does not miss counts as a failure, since the edge would then not
+be where the margins put it.
+
+The planted fault `counter_state` (`tests/faults/counter_state.patch`) reads R in
+prescaler state 3 instead of F. On a patched copy `signoff sim signoff/frecon.toml
+ctrl` gave failures 224, with errors of 47 to 49 twelfths, so the row ctrl_bench
+catches it.
+
 ## Benches
 
 **The start-up bench set no random state on the outer nodes.** It named them as
