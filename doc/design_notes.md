@@ -378,7 +378,10 @@ be where the margins put it.
 The planted fault `counter_state` (`tests/faults/counter_state.patch`) reads R in
 prescaler state 3 instead of F. On a patched copy `signoff sim signoff/frecon.toml
 ctrl` gave failures 224, with errors of 47 to 49 twelfths, so the row ctrl_bench
-catches it.
+catches it. The fault has not been through `signoff run --only faults`, which first
+runs every row on a clean copy and would take most of the whole sign-off run's CPU
+time. The bench adds about 1.8 CPU minutes to the sign-off run, and its fault about 1.8
+more.
 
 ## Benches
 
