@@ -107,6 +107,21 @@ wire, inverter gates and the buffer input. A lighter clock input on the prescale
 a prescaler fed through its own small buffer from t6, would lower the fixed share, but
 either changes the planned tap load and needs its own review.
 
+On the extracted core the phase rows are met with the margin aimed at. The whole
+sign-off run (`signoff run signoff/frecon.toml -j 6`, after the loop straps of the drawn
+core) gave phase_m5 at most 3.27 deg (ss_cold, sample 2) and phase_m3 at most 3.34 deg
+(ss_hot, sample 1), and at each corner:
+
+| corner | phase_m3 (deg) | phase_m5 (deg) |
+|---|---|---|
+| tt | 3.03 | 3.01 |
+| ss_hot | 3.34 | 2.98 |
+| ss_cold | 3.29 | 3.27 |
+| ff_cold | 2.96 | 2.90 |
+
+The same run gave 1.831 mA at tt and 0.577 GHz at ss_hot, so the targets of 1.8 mA
+and 0.6 GHz stay missed by 2% and 4%, while both rows (2 mA, 0.5 GHz) are met.
+
 **The links carry about 30% of the phase error.** The same 12 seeds were run with the
 link devices at four times the gate area (1.2/0.26 um for both, the same W/L) on
 attempt 2. The draws of every other device stay the same, so the runs pair sample by
@@ -175,9 +190,11 @@ the plain nodes, 7.6 um on n0, 8.2 um on n8 and 0.8 um on n4.
 
 The plain nodes average 28.45 fF with a spread of 0.94 fF, n0 and n8 are 0.5 fF above
 that mean and n4 2.6 fF below. Each tap output carries 1.18 fF. The whole core holds
-404 fF of wiring on 8763 um2. core_step gives 0.55 to 0.80 deg over tt, ss_cold and
-ff_cold, the worst at ff_cold. The pads cost current: about 58 fF more switched
-capacitance in all, roughly 0.06 mA at tt.
+402 fF of wiring on 8763 um2. The pads cost current: about 58 fF more switched
+capacitance in all, roughly 0.06 mA at tt. With p2 and l5 strapped across their row
+(below), core_step gives 0.41 to 0.65 deg over the four corners, the worst at ff_cold
+(`signoff run signoff/con_core.toml`, SIGNOFF PASS, with the n4_padded fault caught at
+2.19 deg). The node capacitances above are from that extraction.
 
 **The drawn nodes carry more wire than the estimate.** The schematic had 17 fF on each
 node (16 fF of wire and a 1 fF stub), and the drawn plain node carries 28.5 fF, so the
@@ -197,6 +214,33 @@ renumbers its devices, so ngspice found no such vector. freq is now a command be
 that finds each gate in whatever con_core is simulated: by path in the schematic, and
 in an extraction as the devices whose gate is a mode line and whose channel joins n4 to
 the loop net that the gate closes.
+
+**The m5 loop's inner nets did not reach full swing in the extraction.** From enable
+in m5, p2 swung from 0.28 to 1.16 V at tt (74% of the supply) and from 0.34 to 1.06 V
+at ss_hot (67%), so every m5 start read as unsettled against the bench's 75% for full
+swing (`signoff sim signoff/frecon.toml startup`, extracted core). The starved loop
+inverters were sized against 0.5 fF of wire on each loop net, and the drawing gave p2
+2.8 fF, l5 3.8 fF and p1 5.1 fF, because p2 and l5 ran down to the buses below the n4
+row and back. With p2's wiring scaled to 30% in a copy of the extracted netlist, p2
+swung 95% at ss_hot. p2 and l5 now cross the row straight on Metal3 and carry 1.35 and
+1.46 fF, and p2 swings 96% at ss_hot. p1 runs between the two rows and keeps 4.77 fF,
+so it swings 77% at ss_hot, the least margin of any net against the 75%. Its driver x4
+is the lever if the margin must grow, since the rows can't move closer without
+loading n0 and n8.
+
+**In m3 the idle m5 branch reached only half the supply.** Behind its open gate the
+branch is a chain of three starved inverters driven from n8, and on the extraction it
+filters the wave down to about half the supply, so every m3 start read as unsettled.
+The start-up bench still starts all four loop nets from random states but now judges
+the outer nodes, the taps and the loop nets of the running mode (l3 in m3; p1, p2 and
+l5 in m5).
+
+**Random starts at ss_hot read as unsettled on the extraction.** A start counts as
+settled only where every net shows three settled periods after it. At 0.577 GHz, p2
+settled about 4 ns after a random state, and a 10 ns run left too few periods on the
+nets that settled first. The random starts now run for 14 ns and the starts from
+enable and the named states for 16 ns, which reads settles up to about 7 and 8 ns at
+ss_hot. A later settle reads as unsettled, never as met.
 
 **The planted crossed-mode fault no longer reached the simulation.** It patched the
 mode gates in `spice/con_mesh.spice`, which the extraction replaces. The mode-line
@@ -236,6 +280,108 @@ twelfths from a step of the counter read.
 and 2.4 GHz the window holds a whole number of q periods, so the same wrong offset
 at both window edges cancels. Most settings of the testbench now use nearby
 frequencies (0.6055, 1.113, 1.2096 and 2.3958 GHz), and one keeps 1.1 GHz.
+
+## Test mode and scan
+
+tout is bit 5 of the coarse counter R, which toggles every 32 rising edges of q, gated
+by the synchronized test_en. A tout gated by test_en directly would start and stop at
+any moment, so the gate follows the synchronizer and tout changes at a clk edge when
+test mode starts or ends. In test mode the mode line follows the synchronized mode_req
+in every state of the controller, also during a reading, which then ends with err.
+
+The scan chain is the 64 flip-flops of the raw words themselves, so it adds no
+storage, only a multiplexer at each input. It shifts only between readings, because a
+shift during a window would change the words that the reading is formed from. The
+controller still goes through Yosys (`read_slang`, `synth -top frecon_ctrl`) with no
+error or warning of its own, at 875 generic cells. The kit's OpenROAD flow has not been
+run on it.
+
+The ctrl bench checks test mode in Icarus. Out of test mode tout stayed low for 600
+mesh periods. In test mode one tout period was 256.000 mesh periods at 0.6055 and at
+2.3958 GHz. Six scan checks, after a reading in test mode at 1.2096 GHz, after four
+readings at 2.3958 GHz and after one at 0.6055 GHz, read back the words that the
+capture rank model took at t_a and t_b and the counters as a reference counter saw
+them. The 64 random bits that were shifted in came out after them, and periods_x12 was
+kept.
+
+The macro still reads with the new controller. `signoff sim signoff/frecon.toml
+reading_m3 --corner tt` with the con_core netlist extracted by Magic gave periods_x12 2200, a reported
+0.91667 GHz against 0.91674 GHz from the mesh transient, an error of 0.0084%, in 11.5
+minutes of one core.
+
+## Controller bench
+
+The ctrl bench (`benches/ctrl.py`, testbench `sim/tb_frecon_ctrl.sv`) runs the
+controller's RTL in Icarus against `frecon_taps`, an event model of the 12 taps, the
+Johnson prescaler on t6 and its copy on the falling edge of t6. The model takes the
+frequency, the duty of each tap and the two prescaler delays as inputs, so the bench
+can set them freely. A capture rank model takes the taps exactly at each clk edge and
+hands them on after the kit flop's clock-to-output delay. A prescaler bit that changes
+less than the kit flop's setup and hold window from the edge, on either side, is taken
+at random from a fixed seed. That is the pessimistic view, since either of two flops
+of the rank may sample anywhere in its own window.
+
+| corner of the Liberty (sg13g2_dfrbpq_1, smallest slews) | setup (ps) | hold (ps) | window (ps) | clock to output in the bench (ps) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 112 | -34 | 78 | 190 |
+| slow_1p08V_125C | 191 | -49 | 142 | 290 |
+| fast_1p32V_m40C | 76 | -22 | 54 | 105 |
+
+The bench holds every reading to 12 (t_b - t_a) f within one twelfth. It sweeps t_a
+across one q period in 24 steps, from each of the four prescaler start states, at 11
+settings from 0.6 to 2.4 GHz in both modes, at 47 to 53% duty, with q delays of 0 to
+500 ps, and twice more with a bubble next to the front. It also covers every err case
+(en low, test_en raised and dropped, mode_req changed in and before the window, and an
+undecodable capture), the start with en low, the reset in a window, and the reset test
+with every input unknown. `signoff sim signoff/frecon.toml ctrl` gave failures 0 and
+unknown_outputs 0, with 2038 checks passed and 7 expected misses, in 107 s.
+
+The controller reads s for r of 0 to 5 and s_half for r of 6 to 11. This choice holds
+while s changes more than one window after t6 rises and more than one window before t0
+rises, and s_half more than one window after t0 rises and more than one window before
+t6 rises. The table gives these four margins at each corner from the freq bench
+(`signoff sim signoff/frecon.toml freq --corner C`, extracted core, prescaler and tap
+loads on the schematic), as the least gap over both modes less the window. ss_cold has
+no Liberty of its own, so it takes the slow window.
+
+| corner | f m3 (GHz) | t6 duty (%) | s after t6 rises (ps) | s_half after t6 falls (ps) | window (ps) | s after t6 | s before t0 | s_half after t0 | s_half before t6 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.917 | 51.5 | 83 to 136 | 131 to 191 | 78 | 5.0 | 331.0 | 70.0 | 260.0 |
+| ss_hot | 0.577 | 51.4 | 131 to 215 | 204 to 297 | 142 | -10.7 | 509.7 | 87.5 | 403.1 |
+| ss_cold | 0.684 | 52.0 | 135 to 225 | 208 to 301 | 142 | -7.2 | 364.2 | 95.4 | 258.9 |
+| ff_cold | 1.365 | 52.1 | 55 to 90 | 88 to 128 | 54 | 1.1 | 222.7 | 49.1 | 169.7 |
+
+The delays are the earliest and latest change over both bits and both modes, taken
+back from the gaps that the freq bench prints (s_after_ps, s_before_ps, h_after_ps and
+h_before_ps). The bench runs each corner's earliest and latest delays across t6 and t0
+in 0.5 ps steps. At ss_hot 14 of 49 readings and at ss_cold 8 of 49 lost a whole period
+(11.8 twelfths), so the s edge misses at both slow corners, and these two cases are
+listed as misses. Note that the margin of the design review counts the hold time alone
+against the change of s (55 + 22 = 77 ps at ff_cold). Here the whole window counts,
+because the t6 flop that decides r can itself be read either way within its window.
+
+Reading s for r of 0 to 4 and s_half for r of 5 to 11 would move one twelfth (61 to
+145 ps) from the s_half-before-t6 margin to the s-after-t6 margin. By the table the s
+margin would then be 95.9, 133.8, 114.7 and 62.2 ps (tt, ss_hot, ss_cold, ff_cold) and
+the s_half margin 169.1, 258.6, 137.0 and 108.6 ps, so the least margin at every corner
+would be that of s_half after t0 (49.1 ps at ff_cold). The split is the architecture's
+and was not changed.
+
+The region itself is checked at 2.3958 GHz with the fast window of 54 ps, a case 5 ps
+inside and a case 5 ps outside each of the four edges. Every inside case held, and
+every outside case lost a whole period in 3 to 9 of 49 readings. With 55% duty a d_h of
+190 ps puts the change of s_half 2.2 ps after t6 rises, and 18 of 49 readings lost a
+period. The outside cases are printed as expected misses and not counted in failures.
+An outside case that does not miss counts as a failure, since the edge would then not
+be where the margins put it.
+
+The planted fault `counter_state` (`tests/faults/counter_state.patch`) reads R in
+prescaler state 3 instead of F. On a patched copy `signoff sim signoff/frecon.toml
+ctrl` gave failures 224, with errors of 47 to 49 twelfths, so the row ctrl_bench
+catches it. The fault has not been through `signoff run --only faults`, which first
+runs every row on a clean copy and would take most of the whole sign-off run's CPU
+time. The bench adds about 1.8 CPU minutes to the sign-off run, and its fault about 1.8
+more.
 
 ## Controller flow
 
@@ -395,26 +541,65 @@ the 12 seeds of one corner), freq 1.5 (6.2 for the four corners, with the presca
 outputs now saved), supply 1.4 at tt, startup 12.9 at ss_cold and ss_hot, fastslow 3.2
 at tt. The named starts' longer runs add about 1% to the start-up bench.
 
+**CPU time on the extracted core.** The whole sign-off run after the core was drawn
+(`time signoff run signoff/frecon.toml -j 6`, with two other jobs on the 8 cores) took
+36 minutes of wall time and 190 minutes of user CPU time, against the plan's 170. The
+time of each run, one ngspice thread each, is taken from its files:
+
+| bench | runs | CPU minutes a run | CPU minutes in all |
+|---|---|---|---|
+| reading_m3 | 4 | 8.9 (ss_hot) to 13.5 (tt, with the first run) | 46.1 |
+| reading_m5 | 4 | 8.5 (ss_hot) to 13.3 (ss_cold) | 46.1 |
+| startup | 4 | 13.2 (ss_hot) to 19.0 (ff_cold) | 60.9 |
+| phase | 48 | 0.78 on average, 0.98 at most | 37.5 |
+| freq | 4 | 1.3 to 1.9 | 6.4 |
+| fastslow | 1 | 2.2 | 2.2 |
+| supply | 1 | 1.1 | 1.1 |
+| crossed_mode fault (freq again) | 4 | about 1.5 | about 6 |
+
+These add to about 206 minutes because each run's wall time counts the time it waited
+for a core. The same reading at ss_hot took 7.3 CPU minutes with fewer jobs beside it,
+so the load adds about 20%. The budget of 170 minutes is missed. The start-up bench grew
+on the extraction: its random starts now run for 14 ns and the starts from enable for
+16 ns, so that every net shows three settled periods at ss_hot (see the drawn core).
+The phase deck now stops at 25 ns, 3 ns earlier, which leaves the m5 window 7 ns long
+(four periods at ss_hot). A 20 ps step cap cut a reading by 38% (4.5 against 7.3
+minutes at ss_hot) but moved the mesh frequency by 0.18% and the reading error from
+0.006% to 0.044%, so the 10 ps cap is kept. KLU cut a start-up run by 7%, not enough
+to matter. On a machine of 2 cores the sign-off run would take about 95 to 110 minutes
+of CI's 120, with the model, the controller bench and the flow still to come.
+
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at corners that the
 specification's ranges allow beyond the locked four (`make crossings`, which runs
 `signoff sim benches/crossings.toml BENCH --samples 0` for freq, the start from enable
-and phase, with nominal devices). The passive corners move the wire loads as well,
-because the kit's `cparasitic` follows the capacitor corner.
+and phase, with nominal devices and the extracted core). The extraction fixes the
+wiring, so the passive corners now move only the header's MIM decoupling, and the bcs
+and wcs runs of one transistor corner agree to 0.01%.
 
 | corner | process, supply, temperature, passives | freq m3, m5 (GHz) | divide by | start from enable (ns) | phase m3, m5 (deg) |
 |---|---|---|---|---|---|
-| ss_cold_hv | ss, 1.32 V, -40 C, wcs | 1.075, 1.070 | 4 | 2.78 | 0.79, 0.57 |
-| ff_hot_lv | ff, 1.08 V, 125 C, bcs | 0.884, 0.880 | 4 | 2.66 | 0.52, 0.65 |
-| ss_hot_bcs | ss, 1.08 V, 125 C, bcs | 0.644, 0.641 | 4 | 4.27 | 0.52, 0.59 |
-| ss_cold_bcs | ss, 1.08 V, -40 C, bcs | 0.765, 0.762 | 4 | 4.60 | 0.65, 0.62 |
-| ff_cold_wcs | ff, 1.32 V, -40 C, wcs | 1.414, 1.408 | 4 | 1.88 | 0.74, 0.82 |
+| ss_cold_hv | ss, 1.32 V, -40 C, wcs | 1.020, 1.019 | 4 | 2.22 | 0.41, 0.53 |
+| ff_hot_lv | ff, 1.08 V, 125 C, bcs | 0.807, 0.806 | 4 | 2.30 in m3, none in m5 | 0.25, 0.67 |
+| ss_hot_bcs | ss, 1.08 V, 125 C, bcs | 0.577, 0.576 | 4 | 5.63 | 0.41, 0.43 |
+| ss_cold_bcs | ss, 1.08 V, -40 C, bcs | 0.684, 0.683 | 4 | 5.30 | 0.52, 0.44 |
+| ff_cold_wcs | ff, 1.32 V, -40 C, wcs | 1.365, 1.362 | 4 | 1.56 | 0.33, 0.71 |
 
-Every block works and every row holds at each crossing. The mode gate ratio is
-lowest at ff_hot_lv (2418 in m3 against the row's 10), where the off gate leaks most.
-The header drops at most 6.4 mV. The phase figures have no mismatch, so they show the
-systematic part alone.
+The mode gate ratio is lowest at ff_hot_lv (11190 in m3 against the row's 10), where
+the off gate leaks most. The header drops at most 6.4 mV. The prescaler's read margins
+stay inside those of the locked corners (s at least 55 ps after its read slot, at
+ff_cold_wcs). The phase figures have no mismatch, so they show the systematic part
+alone.
+
+**p1 missed full swing at ff_hot_lv in m5.** From enable in m5, p1, the m5 loop net that
+runs between the two rows of the drawn loop, swung over 74.3% of the supply against
+the start-up bench's 75%, so the start read as unsettled. Every other net settled by
+2.5 ns. p1 carries 4.77 fF of wire behind a starved inverter (x4). In a copy of the
+extracted netlist with x4's starved pair twice as wide (PMOS 0.9/1 um, NMOS 0.3/1 um),
+p1 swung 90% at ff_hot_lv and 94% at ss_hot_bcs, the start from enable in m5 at
+ss_hot_bcs fell from 5.63 to 3.82 ns, and the frequency and the tap lags moved by less
+than 0.03% and 0.1 deg. The case stands in `signoff/pending` until x4 is resized.
 
 ## Tap buffer delay
 
