@@ -405,6 +405,7 @@ The flow repairs and reports the slow corner (1.08 V, 125 C) and the fast corner
 | outputs | output delay 0 to 2.0 ns | the processor's registers on clk |
 | R and F to the clk domain | at most 0.521 ns, no hold check | settle within 1.25 mesh periods of the q edge |
 | rst_n to R and F | false path | the counters run freely and only differences are read |
+| tout | output delay 0 against q and 0 to 2.0 ns against clk | bit 5 of R against q, its test_en gate against clk |
 
 The bound on R and F counts the latency of both clock trees, so it holds at the clock
 pin of the flip-flop that samples the counter. Without the clk tree's latency the
@@ -413,27 +414,34 @@ alone takes 0.33 ns.
 
 ### Results
 
-The figures below come from the routed layout with OpenRCX parasitics, made by
-`signoff sim signoff/frecon.toml flow --corner tt` on the RTL of commit 7e46337.
+The figures below come from the routed layout with OpenRCX parasitics, each made by
+`signoff sim signoff/frecon.toml flow --corner tt`. The first run took the RTL of
+commit 7e46337, before test mode and scan. The second took the RTL with test mode,
+tout and the scan chain, merged in commit b1087cf.
 
-| corner | setup slack (ns) | hold slack (ns) |
+| figure | before test mode | with test mode and scan |
 |---|---|---|
-| slow | 0.124 | 0.194 |
-| fast | 0.339 | 0.097 |
+| setup slack, slow corner (ns) | 0.124 | 0.118 |
+| setup slack, fast corner (ns) | 0.339 | 0.350 |
+| hold slack, slow corner (ns) | 0.194 | 0.152 |
+| hold slack, fast corner (ns) | 0.097 | 0.090 |
+| standard cells | 1294 | 1419 |
+| flip-flops | 135 | 135 |
+| clock buffers and inverters | 66 | 66 |
+| repair buffers | 138 | 163 |
+| cell area (um2) | 19,227 | 19,900 |
+| die (um) | 260.5 by 260.5 | 265.6 by 265.6 |
+| routing, antenna and rule violations | 0, 0 and 0 | 0, 0 and 0 |
+| global density items, not counted | 14 | 14 |
+| CPU time of the flow and the rule check (minutes, one thread) | 5.0 | 5.2 |
 
-| figure | value |
-|---|---|
-| standard cells | 1294 (135 flip-flops, 66 clock buffers and inverters, 138 repair buffers) |
-| cell area | 19,227 um2 |
-| die | 260.5 um by 260.5 um |
-| routing, antenna and rule violations | 0, 0 and 0 |
-| global density items | 14, not counted |
-| CPU time of the flow and the rule check | 5.0 minutes on one thread |
-
-The worst setup path at the slow corner is the copy from R to F on the falling edge
-of q (half a q period). The crossing of R into the clk domain follows with 0.13 ns.
-At the fast corner the removal check of rst_n and the synchronizer of start keep the
-least hold slack, about 0.10 ns each.
+The scan chain shifts the raw words in their own registers, so test mode adds no
+flip-flop. In both runs the worst setup path at the slow corner is the copy from R
+to F on the falling edge of q (half a q period), and the crossing of R into the clk
+domain follows with 0.13 ns before and 0.17 ns after. At the fast corner the removal
+check of rst_n and the first synchronizer stages keep the least hold slack, 0.09 to
+0.10 ns. In the second run the path from R to tout meets one q period with 0.54 ns
+to spare at the slow corner, read from its final database with OpenSTA.
 
 The kit's rule deck also checks the global density of Activ, Metal1 to Metal5 and the
 two top metals, which only the whole chip can meet after its fill. On the block it
