@@ -18,7 +18,7 @@ CORNERS = ("slow", "fast")
 DERATES = {"early": 0.95, "late": 1.05}
 FLOW_MINUTES = 60
 
-# The final report's own worst setup slack is rounded to four digits in ours
+# The corner report rounds to four digits and the final metrics do not
 AGREEMENT_NS = 0.002
 ROUTE_ERRORS = "detailedroute__route__drc_errors"
 ANTENNA_NETS = "detailedroute__antenna__violating__nets"
