@@ -67,9 +67,19 @@ module frecon_ctrl (
     logic signed [17:0] total;
     logic [15:0] reading;
 
-    // Hold test output and scan chain low
-    assign tout     = 1'b0;
-    assign scan_out = 1'b0;
+    // Scan chain of the raw words, scan_out first
+    localparam int SCAN_BITS = 64;
+    logic [SCAN_BITS-1:0] raw_words;
+    logic [SCAN_BITS-1:0] shifted;
+
+    assign raw_words = {taps_a, s_a, h_a, rise_a, fall_a, taps_b, s_b, h_b, rise_b, fall_b};
+    assign shifted   = {raw_words[SCAN_BITS-2:0], scan_in};
+    assign scan_out  = raw_words[SCAN_BITS-1];
+
+    // Bring out q divided by 64 in test mode
+    // Bit 5 of R toggles every 32 rising edges of q. Its gate comes from the
+    // synchronized test_en, so tout starts and stops only at clk edges.
+    assign tout = test_sync[1] & rise_count[5];
 
     // Majority of three on a ring of 12
     function automatic logic [11:0] smooth(input logic [11:0] word);
@@ -115,10 +125,12 @@ module frecon_ctrl (
     endfunction
 
     // Pick the prescaler copy that is steady at fine phase r
-    // s changes 55 to 135 ps after t6 rises (r = 6) and s_half 103 to 237 ps after t0
-    // rises (r = 0), so s is read for r of 0 to 5 and s_half for r of 6 to 11. Against
-    // the capture flop's setup and hold the reads keep at least 77 ps (s, ff_cold),
-    // 148 ps (s_half, ff_cold) and 117 ps (tt), from the extracted core's freq bench.
+    // s changes 55 to 225 ps after t6 rises (r = 6) and s_half 103 to 330 ps after t0
+    // rises (r = 0) over the four corners, from the extracted core's freq bench, so s is
+    // read for r of 0 to 5 and s_half for r of 6 to 11. Against the capture flop's hold
+    // time alone the s read keeps at least 77 ps (ff_cold). Against its whole setup and
+    // hold window it keeps 5.0 ps at tt and 1.1 ps at ff_cold, and misses by up to
+    // 10.7 ps at ss_hot.
     function automatic logic [1:0] prescaler_state(input logic [3:0] r, input logic [1:0] s,
                                                    input logic [1:0] h);
         prescaler_state = (r <= 4'd5) ? state_number(s) : state_number(h);
@@ -225,7 +237,12 @@ module frecon_ctrl (
             fall_a      <= 8'd0;
             fall_b      <= 8'd0;
         end else begin
-            mode <= (state == IDLE) ? mode_sync[1] : mode_held;
+            mode <= (state == IDLE || test_sync[1]) ? mode_sync[1] : mode_held;
+
+            // Shift the raw words between readings
+            // scan_en and scan_in are taken as synchronous to clk, from the tester.
+            if (state == IDLE && scan_en)
+                {taps_a, s_a, h_a, rise_a, fall_a, taps_b, s_b, h_b, rise_b, fall_b} <= shifted;
 
             if (state != IDLE && disturbed) begin
                 state  <= IDLE;

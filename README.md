@@ -41,13 +41,45 @@ The reported frequency is periods_x12 / (12 x 200 ns).
 | en | input | turns the header and the mesh on |
 | start | input | starts one reading (rising edge) |
 | mode_req | input | 0 selects m3, 1 selects m5 |
-| test_en | input | test mode (not built yet) |
-| scan_en, scan_in | input | scan of the held raw count (not built yet) |
+| test_en | input | test mode |
+| scan_en, scan_in | input | shift the raw words of the last reading, synchronous to clk |
 | periods_x12[15:0] | output | mesh periods in the window, in twelfths |
 | done | output | reading valid |
 | err | output | the reading was disturbed or its capture was not decodable |
-| tout | output | f/256 in test mode (not built yet, driven low) |
-| scan_out | output | scan chain output (not built yet, driven low) |
+| tout | output | f/256 in test mode, low otherwise |
+| scan_out | output | scan chain output |
+
+## Test mode and scan
+
+With test_en high the controller applies mode_req to the mesh at once, also during a
+reading, and tout carries q divided by 64, which is the mesh frequency divided by 256,
+for the tester's counter. tout is bit 5 of the coarse counter R gated by the
+synchronized test_en, so it is low out of test mode. A reading still runs in test
+mode, and a change of test_en or mode_req during it ends it with done and err.
+
+The scan chain is made of the 64 raw words that the last reading took at t_a and t_b.
+While scan_en is high and no reading runs, every rising clk edge shifts the chain by
+one bit towards scan_out, and scan_in enters at the far end. Before the first shift
+scan_out shows shift 0 of the table below, and after 64 shifts the chain holds what
+was shifted in. periods_x12, done and err are not changed by a shift, and the next
+reading overwrites the chain.
+
+| shift | register | bits, first to last |
+|---|---|---|
+| 0 to 11 | taps at t_a | t11 down to t0 |
+| 12 to 13 | s at t_a | s1, s0 |
+| 14 to 15 | s_half at t_a | h1, h0 |
+| 16 to 23 | R at t_a | bit 7 down to bit 0 |
+| 24 to 31 | F at t_a | bit 7 down to bit 0 |
+| 32 to 43 | taps at t_b | t11 down to t0 |
+| 44 to 45 | s at t_b | s1, s0 |
+| 46 to 47 | s_half at t_b | h1, h0 |
+| 48 to 55 | R at t_b | bit 7 down to bit 0 |
+| 56 to 63 | F at t_b | bit 7 down to bit 0 |
+
+The taps, s and s_half are the words of the capture rank. R and F are the coarse
+counters as sampled on the same clk edge, so you can form the reading again from the
+chain.
 
 ## Layout
 
@@ -106,7 +138,9 @@ list of what is not met yet, each row with its reason and best figure.
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
 its OSDI models, xschem, Magic, Icarus Verilog, Python 3 with the `klayout` module, and
-`signoff`. Two commands do all the set-up on a fresh machine:
+`signoff`. The controller's flow also needs Yosys, OpenROAD, KLayout and
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`). Two commands do
+all the set-up on a fresh machine:
 
 ```
 make reading    # one reading of the whole macro at typical, mode m3
@@ -115,7 +149,9 @@ make test       # the tests of the measurement scripts and the controller
 
 `make layout` draws `con_core` into `build/layout/`, and `make rules` measures two of
 the kit's rules on it with `layout/kit_rules.py`: every N+ area outside a well within
-20 um of a substrate tie (LU.b), and the space beside wide metal lines. `make
+20 um of a substrate tie (LU.b), and the space beside wide metal lines. `make flow`
+runs the controller through the kit's OpenROAD flow to a routed layout under
+`build/flow/` and prints its violations and slack (about 5 CPU minutes). `make
 signoff` runs the whole sign-off (about 190 CPU minutes, 36 minutes on 6 cores), and `signoff run
 signoff/con_core.toml` signs off the drawn core alone. `make crossings` runs the
 shortest bench of each block at the crossings of the specification's ranges, outside
@@ -126,7 +162,9 @@ CI. `.ci/run` is what CI runs.
 | `xschem/` | leaf cells (inverters, transmission gate, tap buffer, header, TSPC stage, clock-input copy) |
 | `spice/` | the levels above: `con_mesh`, `con_core`, `tspc_div4`, `frecon_analog`, `capture_rank`, `frecon` |
 | `rtl/` | `frecon_ctrl`, the controller |
-| `sim/` | the controller's co-simulation wrapper and its testbench |
+| `flow/` | the controller's flow script, its settings and its constraints |
+| `model/` | `frecon_taps`, the event model of the mesh taps and the prescaler |
+| `sim/` | the controller's co-simulation wrapper, its testbench and that of the tap model |
 | `layout/` | the Magic script of `con_core`, its core bench, the kit rule script and the layout picture's generator |
 | `benches/` | sign-off benches (ngspice decks and their Python scripts) |
 | `meas/` | frequency, phase, settling, current and reading measurements |
