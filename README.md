@@ -102,6 +102,7 @@ what CI runs.
 | `spice/` | the levels above: `con_mesh`, `con_core`, `tspc_div4`, `frecon_analog`, `capture_rank`, `frecon` |
 | `rtl/` | `frecon_ctrl`, the controller |
 | `sim/` | the controller's co-simulation wrapper and its testbench |
+| `model/` | the real-number model of the header and mesh (`frecon_model`, `frecon_taps`), its testbench and the parameters of the tt fit |
 | `benches/` | sign-off benches (ngspice decks and their Python scripts) |
 | `meas/` | frequency, phase, settling, current and reading measurements |
 | `tests/` | tests, with their inputs in `tests/cases/` |
