@@ -13,16 +13,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import simulate
 from meas import mesh, prescaler
 from meas import model_fit as fit
-from meas.wave import read_wrdata, signal
+from meas.wave import WaveError, read_wrdata, signal
 
 # Supplies as fractions of the corner's own. The fit sees the outer two only.
 SUPPLIES = {"low": 0.95, "mid": 1.0, "high": 1.05}
 FIT = ("low", "high")
 
-# Windows of each run: m3 from enable, then m5 after the mode change
-M3_WINDOW = (6.5e-9, 12.5e-9)
-M5_AT = 12.5e-9
-M5_WINDOW = (15.5e-9, 21.5e-9)
+# Windows of each run: m3 from enable, then m5 after the mode change. A run whose
+# windows hold too few periods is run once more with windows twice as long.
+M3_START = 6.5e-9
+WINDOW = 6e-9
+M5_SETTLE = 3e-9
 
 # Header loads of its DC run, light enough that a header in triode stays linear
 HEADER_LOADS = (0.0, 100e-6)
@@ -118,22 +119,38 @@ def at_temperature(header, celsius):
     return text
 
 
+def windows(stretch):
+    """The m3 window, the mode change and the m5 window of a run."""
+    m5_at = M3_START + stretch * WINDOW
+    return (M3_START, m5_at), m5_at, (m5_at + M5_SETTLE, m5_at + M5_SETTLE + stretch * WINDOW)
+
+
 def transient(where, name, vdd):
+    """Measure both modes of the macro at one supply, with longer windows if the mesh is slow."""
+    try:
+        return measure(where, name, vdd, 1)
+    except WaveError as error:
+        print(f"model: {name}: {error}; running again with windows twice as long")
+        return measure(where, name, vdd, 2)
+
+
+def measure(where, name, vdd, stretch):
     """Measure both modes of the macro at one supply."""
+    m3_window, m5_at, m5_window = windows(stretch)
     vectors = " ".join(TAPS + PRESCALER + [VDDM, HEADER_CURRENT])
-    body = TRANSIENT.format(root=simulate.ROOT, vdd=f"{vdd:.6g}", m5=M5_AT, m5_edge=M5_AT + 50e-12,
-                            stop=M5_WINDOW[1], vectors=vectors, name=name)
-    print(f"model: {name}: macro at {vdd:.4f} V, m3 then m5 from {M5_AT * 1e9:.1f} ns")
+    body = TRANSIENT.format(root=simulate.ROOT, vdd=f"{vdd:.6g}", m5=m5_at, m5_edge=m5_at + 50e-12,
+                            stop=m5_window[1], vectors=vectors, name=name)
+    print(f"model: {name}: macro at {vdd:.4f} V, m3 then m5 from {m5_at * 1e9:.1f} ns")
     simulate.run(simulate.deck(where, name, body))
     time, data = read_wrdata(where["dir"] / f"{name}.dat")
     taps = [signal(data, f"t{k}") for k in range(12)]
     level = vdd / 2
     found = {}
-    for mode, (start, stop) in (("m3", M3_WINDOW), ("m5", M5_WINDOW)):
+    for mode, (start, stop) in (("m3", m3_window), ("m5", m5_window)):
         first, last, freq = mesh.whole_periods(time, taps[0], level, start, stop)
         lags = mesh.relative(mesh.tap_lags(time, taps, level, start, stop))
-        t0_rise = mesh.crossings(time, taps[0], level, "rise", start, stop)
         t6_rise = mesh.crossings(time, taps[6], level, "rise", start, stop)
+        t6_fall = mesh.crossings(time, taps[6], level, "fall", start, stop)
         s_changes = prescaler.changes(time, [signal(data, "s0"), signal(data, "s1")], level, start, stop)
         h_changes = prescaler.changes(time, [signal(data, "h0"), signal(data, "h1")], level, start, stop)
         found[mode] = {
@@ -143,11 +160,11 @@ def transient(where, name, vdd):
             "lags": lags,
             "duty": sum(fit.duty(time, tap, level, start, stop) for tap in taps) / len(taps),
             "delay_s": fit.delays(s_changes, t6_rise),
-            "delay_h": fit.delays(h_changes, t0_rise),
+            "delay_h": fit.delays(h_changes, t6_fall),
         }
         print(f"model: {name}: {mode} {freq / 1e9:.5f} GHz, VDDM {found[mode]['vddm']:.5f} V, "
               f"header {found[mode]['current'] * 1e3:.4f} mA, duty {found[mode]['duty'] * 100:.2f}%, "
-              f"s {found[mode]['delay_s'] * 1e12:.1f} ps after t6, s_half {found[mode]['delay_h'] * 1e12:.1f} ps after t0")
+              f"s {found[mode]['delay_s'] * 1e12:.1f} ps after t6, s_half {found[mode]['delay_h'] * 1e12:.1f} ps after t6 falls")
     return found
 
 

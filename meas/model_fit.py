@@ -31,7 +31,7 @@ def duty(time, volts, level, start, stop):
     """Mean fraction of a period that volts stays above level, over the whole periods in [start, stop]."""
     rises = crossings(time, volts, level, "rise", start, stop)
     falls = crossings(time, volts, level, "fall", start, stop)
-    if len(rises) < 3 or len(falls) < 2:
+    if len(rises) < 2 or len(falls) < 1:
         raise WaveError(f"{len(rises)} rising and {len(falls)} falling crossings: too few for a duty")
     highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
     return float(np.mean(highs)) / float(np.mean(np.diff(rises)))
@@ -217,7 +217,8 @@ def read_model_runs(text, supplies):
             vdd, vddm, freq, ratio = float(vdd), float(vddm), float(freq), float(ratio)
         except ValueError:
             raise FitError(f"not a model line: {line}") from None
-        if order != "ok" or abs(ratio - 4) > 1e-3 or not freq > 0:
+        stopped = order == "none" and freq == 0 and ratio == 0
+        if not stopped and (order != "ok" or abs(ratio - 4) > 1e-3 or not freq > 0):
             raise FitError(f"the model's taps or prescaler are wrong: {line}")
         key = next((supply for supply in supplies if abs(supply - vdd) < 1e-6), None)
         if key is None:

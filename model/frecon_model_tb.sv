@@ -38,6 +38,11 @@ module frecon_model_tb;
     mode = m5;
     vdd = supply;
     en = 1'b1;
+    #1;
+    if (freq_hz <= 0.0) begin
+      $display("model %s vdd %.6f vddm %.6f freq_hz 0 q_ratio 0 order none", m5 ? "m5" : "m3", supply, vddm);
+      return;
+    end
     repeat (8) @(posedge taps[0]);
     last_tap = -1;
     order_faults = 0;
@@ -53,6 +58,12 @@ module frecon_model_tb;
     $display("model %s vdd %.6f vddm %.6f freq_hz %.9e q_ratio %.6f order %s", m5 ? "m5" : "m3", supply, vddm,
              tap_freq, tap_freq / q_freq, order_faults == 0 ? "ok" : "bad");
   endtask
+
+  // Stop a run whose taps have stopped
+  initial begin
+    #1.0e6;
+    $fatal(1, "the model's taps stopped");
+  end
 
   real vdd_low;
   real vdd_mid;

@@ -52,6 +52,14 @@ def test_prescaler_delays_of_known_steps():
     assert fit.delays(h_changes, t0_rise) == pytest.approx(165e-12, abs=2e-12)
 
 
+def test_s_half_delay_after_t6_falls():
+    print("s_half 170 ps after t0 rises, which is 215 ps after t6 falls at 45% duty")
+    time, vectors, *_ = prescaler_case()
+    t6_fall = mesh.crossings(time, signal(vectors, "t6"), 0.6, "fall")
+    h_changes = prescaler.changes(time, [signal(vectors, "h0"), signal(vectors, "h1")], 0.6, 0, time[-1])
+    assert fit.delays(h_changes, t6_fall) == pytest.approx(215e-12, abs=2.5e-12)
+
+
 def test_prescaler_delays_against_the_wrong_edge_differ_by_half_a_period():
     print("s timed from t0 in place of t6")
     _, _, t0_rise, _, s_changes, _ = prescaler_case()
@@ -280,10 +288,20 @@ def test_model_output_is_read():
     assert found[("m3", 1.26)][1] == pytest.approx(1.297057237e9)
 
 
+def test_a_stopped_model_reads_as_zero():
+    print("the model's mesh stopped at the low supply")
+    text = RUN.replace("model m3 vdd 1.140000 vddm 1.133318 freq_hz 1.179120141e+09 q_ratio 4.000000 order  ok",
+                       "model m3 vdd 1.140000 vddm 0.000000 freq_hz 0 q_ratio 0 order none")
+    found = fit.read_model_runs(text, [1.14, 1.2, 1.26])
+    assert found[("m3", 1.14)] == (0.0, 0.0)
+    assert fit.error_pct(0.0, 1e9) == pytest.approx(100.0)
+
+
 @pytest.mark.parametrize("broken", [
     RUN.replace("model m5 vdd 1.200000", "model m5 vdd 1.210000"),
     RUN.replace("q_ratio 4.000000 order  ok\nmodel m5", "q_ratio 3.000000 order  ok\nmodel m5"),
     RUN.replace("order  ok", "order bad", 1),
+    RUN.replace("freq_hz 1.179120141e+09 q_ratio 4.000000 order  ok", "freq_hz 0 q_ratio 4.000000 order  ok"),
     "\n".join(RUN.splitlines()[:5]),
     RUN.replace("1.297057237e+09", "1.29x"),
 ])
@@ -313,6 +331,21 @@ def test_icarus_model_matches_its_equations(tmp_path):
         assert freq == pytest.approx(want_freq, rel=1e-5)
         assert vddm == pytest.approx(want_vddm, abs=1e-5)
     assert found[("m3", 1.2)][1] > found[("m5", 1.2)][1]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_icarus_model_stops_below_its_threshold(tmp_path):
+    print("model in Icarus with the threshold above the low supply")
+    include = tmp_path / "frecon_params.svh"
+    include.write_text(fit.params_text(dict(KNOWN, threshold=1.15), "test parameters"))
+    sources = [str(ROOT / "model" / name) for name in ("frecon_model.sv", "frecon_taps.sv", "frecon_model_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", f'-DFRECON_PARAMS="{include}"', "-o", str(tmp_path / "m.vvp"), *sources],
+                   check=True)
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "m.vvp"), "+vdd_low=1.14", "+vdd=1.2", "+vdd_high=1.26",
+                           "+temp=27"], capture_output=True, text=True, check=True, timeout=60)
+    found = fit.read_model_runs(done.stdout, [1.14, 1.2, 1.26])
+    assert found[("m3", 1.14)][1] == 0.0
+    assert found[("m5", 1.2)][1] > 0.0
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
@@ -368,3 +401,10 @@ def test_missing_model_lags_fail():
         fit.read_model_lags("lags m3 " + " ".join(["0"] * 12) + "\n")
     with pytest.raises(fit.FitError):
         fit.lag_error([0.0] * 11, [0.0] * 12)
+
+
+def test_windows_follow_the_stretch():
+    print("windows of a plain run and of one twice as long")
+    for stretch, want in ((1, [6.5, 12.5, 12.5, 15.5, 21.5]), (2, [6.5, 18.5, 18.5, 21.5, 33.5])):
+        (m3_start, m3_stop), m5_at, (m5_start, m5_stop) = bench.windows(stretch)
+        assert [m3_start, m3_stop, m5_at, m5_start, m5_stop] == pytest.approx([value * 1e-9 for value in want])
