@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Real-number model of the header and mesh, fitted and compared"""
 
-import math
 import os
 import re
 import subprocess

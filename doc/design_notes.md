@@ -367,3 +367,122 @@ capture flip-flop, a prescaler clock copy and its wire, nominal devices.
 The buffer is not faster in total (136 against 129 ps rising at tt, 179 against 178 ps
 at ss_cold). Its mismatch fell because the longer first stage spreads less and the
 wider second stage is faster.
+
+## Model
+
+`model/frecon_model.sv` is a real-number SystemVerilog model of the header and the
+mesh. It gives the mesh frequency of each mode from the supply and the temperature,
+the phase of each of the 12 taps, and the prescaler's s, s_half and q through
+`frecon_taps` (`model/frecon_taps.sv`). It runs in Icarus (`iverilog -g2012`). Its
+parameters are fitted at one corner and come in an include file, by default
+`model/frecon_params_tt.svh`, which `benches/model.py` wrote from the tt run. You
+select another file with `-DFRECON_PARAMS="path"`.
+
+| port | direction | function |
+|---|---|---|
+| en | input | turns the header and the mesh on |
+| mode | input | 0 selects m3, 1 selects m5 |
+| vdd | input, real | supply in volts |
+| temp_c | input, real | temperature in degrees C |
+| vddm | output, real | header output in volts |
+| freq_hz | output, real | mesh frequency in hertz |
+| taps[11:0] | output | the 12 tap buffer outputs |
+| s[1:0], h[1:0], q | output | prescaler state, its copy, and q (f/4) |
+
+### Equations
+
+The header is a PMOS in triode, so its conductance grows with the gate overdrive, and
+the mesh draws the charge of a switched capacitance each period:
+
+```
+1 / R_hdr = G_hdr (VDD - V_on)
+VDDM      = VDD - R_hdr C_sw VDDM f
+f         = K_mode (T / T_fit)^(-m) (VDDM - V_t(T))^alpha / VDDM
+V_t(T)    = V_t0 + k_t (T - T_fit)
+```
+
+The mesh law is the alpha-power law of an inverter's delay, with one gain per mode
+and the threshold and exponent shared by both modes, because the two modes differ
+only in the loop that closes on n4. The model solves VDDM by bisection whenever en,
+mode, vdd or temp_c changes. `frecon_taps` then runs the taps in the wound order at
+the measured duty, steps s a delay d_s after t6 rises and s_half a delay d_h after t6
+falls. The model also keeps the measured lag of each tap, which `lag_deg(tap)`
+returns.
+
+### Fit
+
+`signoff sim signoff/frecon.toml model` runs the fit at each corner. It simulates the
+macro with its capture rank (`benches/fixture.spice`), with the extracted con_core, at
+0.95, 1.0 and 1.05 times the corner's supply. Each run holds m3 from enable and m5
+after a mode change, and each mode is measured over a 6 ns window. A run whose window
+holds fewer than three rising edges of t0 is run again with windows of 12 ns.
+
+| parameter | source | parameters against points |
+|---|---|---|
+| alpha, K_m3, K_m5 | linear least squares of log(f VDDM) on log(VDDM - V_t0), at 0.95 and 1.05 times the supply | 3 against 4 |
+| C_sw | header current over VDDM f, least squares, same runs | 1 against 4 |
+| G_hdr, V_on | DC runs of the header block alone, loads of 0 and 100 uA, at 0.95 and 1.05 times the supply | 2 from 2 runs |
+| V_t0, k_t, m | DC sweeps of the ring devices (the widest NMOS and PMOS at L 0.22 um) at a drain voltage of 50 mV, at the corner's temperature and 20 C away from it: threshold by extrapolation from the peak transconductance, mobility from that peak | 3 from 4 sweeps |
+| duty, d_s, d_h, tap lags | mean of the two outer runs, each mode | measured |
+
+The run at the corner's own supply is not shown to the fit. The bench compares the
+model's frequency there with the transistors' and prints `err_m3_pct` and
+`err_m5_pct` (rows model_m3 and model_m5, at most 2%). It also prints the transistor
+and model frequency of each mode at the three supplies, the fitted parameters, the
+worst fit residual, and the worst tap lag of the model against the middle run
+(`lag_err_m3_deg`, `lag_err_m5_deg`). The temperature terms are not compared against
+a transistor run at another temperature.
+
+### Results
+
+Every figure below comes from `signoff sim signoff/frecon.toml model --out
+/tmp/model_all`, run once at the four corners with the extracted con_core
+(capacitance only) and nominal devices. The error is the model's frequency against
+the transistors' at the corner's own supply, which the fit did not see.
+
+| corner | supply (V) | transistors m3, m5 (GHz) | model m3, m5 (GHz) | err_m3_pct | err_m5_pct | worst tap lag, m3, m5 (deg) |
+|---|---|---|---|---|---|---|
+| tt | 1.20 | 0.91675, 0.91529 | 0.91619, 0.91471 | 0.062 | 0.063 | 0.093, 0.053 |
+| ss_hot | 1.08 | 0.57657, 0.57590 | 0.57639, 0.57575 | 0.031 | 0.025 | 0.022, 0.038 |
+| ss_cold | 1.08 | 0.68366, 0.68270 | 0.68322, 0.68235 | 0.064 | 0.051 | 0.095, 0.174 |
+| ff_cold | 1.32 | 1.36450, 1.36190 | 1.36350, 1.36090 | 0.075 | 0.077 | 0.063, 0.125 |
+
+| corner | alpha | V_t0 (V) | k_t (mV/K) | m | R_hdr at the supply (ohm) | C_sw (pF) | worst fit residual (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.744 | 0.424 | -0.687 | 1.030 | 5.10 | 1.010 | 0.0007 |
+| ss_hot | 1.798 | 0.405 | -0.783 | 1.232 | 7.41 | 0.984 | 0.0024 |
+| ss_cold | 1.722 | 0.517 | -0.581 | 0.833 | 6.37 | 0.952 | 0.0125 |
+| ff_cold | 1.687 | 0.413 | -0.602 | 0.772 | 3.41 | 1.048 | 0.0009 |
+
+The worst error is 0.077%, against the design's aim of 0.5% and the row's 2%. Over
+the three supplies the model stays within 0.08% of the transistors at every corner.
+The remaining error is the curvature of the alpha-power law against the mesh, since
+VDDM agrees within 0.1 mV at the corner's own supply. The bench takes about 2.05 CPU
+minutes a corner (8.2 minutes for the four, one ngspice thread).
+
+The temperature terms are checked only across the two slow corners, which differ in
+temperature alone. The ss_cold parameters evaluated at 125 C and 1.08 V give
+0.5755 GHz (m3) against 0.5766 GHz from the ss_hot transistors, 0.19% low. The ss_hot
+parameters evaluated at -40 C give 0.756 GHz against 0.684 GHz, 10.6% high, because
+their terms are taken between 105 and 125 C. Use the model at a temperature far from
+its fit only as an estimate.
+
+### Planted fault
+
+`tests/faults/narrow_header.patch` gives the header PMOS the width of one finger
+(w 10 um) with its 40 fingers, so it is 40 times too narrow. The mesh still runs, but
+the header drops 0.1 to 0.2 V and is no longer linear, while the model takes the
+header's resistance from its light-load DC run. The model then runs fast. Each figure
+below is from `signoff sim signoff/frecon.toml model` on a patched copy, extracted
+con_core.
+
+| corner | err_m3_pct | err_m5_pct | transistor VDDM, model VDDM at the supply (V) |
+|---|---|---|---|
+| tt | 1.97 | 2.04 | 1.058, 1.069 |
+| ss_hot | 2.01 | 2.08 | 0.959, 0.968 |
+| ss_cold | 2.83 | 2.93 | 0.965, 0.975 |
+| ff_cold | 1.67 | 1.73 | 1.161, 1.173 |
+
+The fault is caught on model_m5 at tt, ss_hot and ss_cold, with most margin at
+ss_cold. At tt and ss_hot the margin is below 0.1%, so a change of the mesh's
+current can move those two corners back under the row.
