@@ -14,8 +14,8 @@ localparam real DUTY_M3 = 0.51571009;
 localparam real DUTY_M5 = 0.515632207;
 localparam real DELAY_S_M3 = 1.07043836e-10;
 localparam real DELAY_S_M5 = 1.10818838e-10;
-localparam real DELAY_H_M3 = 1.82950308e-10;
-localparam real DELAY_H_M5 = 1.72949405e-10;
+localparam real DELAY_H_M3 = 1.65504225e-10;
+localparam real DELAY_H_M5 = 1.55808912e-10;
 
 function automatic real lag_m3_deg(input integer tap);
   case (tap)

@@ -375,8 +375,9 @@ mesh. It gives the mesh frequency of each mode from the supply and the temperatu
 the phase of each of the 12 taps, and the prescaler's s, s_half and q through
 `frecon_taps` (`model/frecon_taps.sv`). It runs in Icarus (`iverilog -g2012`). Its
 parameters are fitted at one corner and come in an include file, by default
-`model/frecon_params_tt.svh`, which `benches/model.py` wrote from the tt run. You
-select another file with `-DFRECON_PARAMS="path"`.
+`model/frecon_params_tt.svh`, which `benches/model.py` wrote from the tt run of the
+results below. You compile it with `iverilog -g2012 -I model`, or select another
+file with `-DFRECON_PARAMS="path"`.
 
 | port | direction | function |
 |---|---|---|
