@@ -436,8 +436,8 @@ a transistor run at another temperature.
 
 ### Results
 
-Every figure below comes from `signoff sim signoff/frecon.toml model --out
-/tmp/model_all`, run once at the four corners with the extracted con_core
+Every figure below comes from `signoff sim signoff/frecon.toml model`, run once
+at the four corners with the extracted con_core
 (capacitance only) and nominal devices. The error is the model's frequency against
 the transistors' at the corner's own supply, which the fit did not see.
 
