@@ -163,7 +163,7 @@ CI. `.ci/run` is what CI runs.
 | `spice/` | the levels above: `con_mesh`, `con_core`, `tspc_div4`, `frecon_analog`, `capture_rank`, `frecon` |
 | `rtl/` | `frecon_ctrl`, the controller |
 | `flow/` | the controller's flow script, its settings and its constraints |
-| `model/` | `frecon_taps`, the event model of the mesh taps and the prescaler |
+| `model/` | the real-number model of the header and mesh (`frecon_model`, `frecon_taps`), its testbench and the parameters of the tt fit |
 | `sim/` | the controller's co-simulation wrapper, its testbench and that of the tap model |
 | `layout/` | the Magic script of `con_core`, its core bench, the kit rule script and the layout picture's generator |
 | `benches/` | sign-off benches (ngspice decks and their Python scripts) |
