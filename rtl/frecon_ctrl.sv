@@ -126,14 +126,14 @@ module frecon_ctrl (
 
     // Pick the prescaler copy that is steady at fine phase r
     // s changes 55 to 225 ps after t6 rises (r = 6) and s_half 103 to 330 ps after t0
-    // rises (r = 0) over the four corners, from the extracted core's freq bench, so s is
-    // read for r of 0 to 5 and s_half for r of 6 to 11. Against the capture flop's hold
-    // time alone the s read keeps at least 77 ps (ff_cold). Against its whole setup and
-    // hold window it keeps 5.0 ps at tt and 1.1 ps at ff_cold, and misses by up to
-    // 10.7 ps at ss_hot.
+    // rises (r = 0) over the four corners, from the extracted core's freq bench. s is
+    // read for r of 0 to 4, so it changes at least a twelfth after its last read slot,
+    // and s_half for r of 5 to 11. Less the capture flop's whole setup and hold window,
+    // s keeps 95.9, 133.9, 114.7 and 62.1 ps and s_half 70.0, 87.5, 95.4 and 49.1 ps
+    // (tt, ss_hot, ss_cold, ff_cold).
     function automatic logic [1:0] prescaler_state(input logic [3:0] r, input logic [1:0] s,
                                                    input logic [1:0] h);
-        prescaler_state = (r <= 4'd5) ? state_number(s) : state_number(h);
+        prescaler_state = (r <= 4'd4) ? state_number(s) : state_number(h);
     endfunction
 
     // Pick the counter that is steady in state k

@@ -9,6 +9,7 @@ module tb_frecon_ctrl;
     localparam int  TIMEOUT_CYCLES = 200;
     localparam int  SCAN_BITS = 64;
     localparam real WINDOW_PS = 200000.0;
+    localparam real T11 = 5.0 / 12.0;
 
     // Kit flip-flop figures at the smallest slews of the Liberty of each corner
     // (sg13g2_dfrbpq_1): clock to output, and setup plus hold as one window.
@@ -299,22 +300,25 @@ module tb_frecon_ctrl;
     endtask
 
     // Step t_a across one tap edge in 0.5 ps steps, in every prescaler state
-    // reference is the edge's phase in periods, 0.5 for t6 and 1.0 for t0. Around t6
-    // the margins are those of s after t6 and s_half before t6, around t0 those of s
-    // before t0 and s_half after t0. Inside the region every reading must hold.
+    // reference is the edge's phase in periods, 5/12 for t11, which rises as r = 5
+    // begins, and 1.0 for t0. Around t11 s must change a window after t11, so
+    // 12 f d_s + 1 > 12 f window in twelfths, and s_half a window before it, so
+    // 12 f d_h + 12 (duty - 0.5) + 12 f window < 5. Around t0 the margins are those
+    // of s before t0 and s_half after t0. Inside the region every reading must hold.
     // Outside it the case is an expected miss, and a case that then does not miss is
     // a failure, since the edge would be misplaced.
     task automatic region(input string name, input real freq_ghz, input real high,
                           input real s_ps, input real h_ps, input real cq_ps,
                           input real window_ps, input real reference);
-        real error, worst, half, h_at, first, second, margin;
+        real error, worst, half, slot, h_at, first, second, margin;
         bit  ok;
         bit  steady;
         int  fails;
         half  = 500.0 / freq_ghz;
+        slot  = half / 6.0;
         h_at  = h_ps + (high - 0.5) * 2.0 * half;
-        first  = (reference < 0.75) ? s_ps - window_ps : half - s_ps - window_ps;
-        second = (reference < 0.75) ? half - h_at - window_ps : h_at - window_ps;
+        first  = (reference < 0.75) ? s_ps + slot - window_ps : half - s_ps - window_ps;
+        second = (reference < 0.75) ? 5.0 * slot - h_at - window_ps : h_at - window_ps;
         margin = (first < second) ? first : second;
         steady = margin > 0.0;
         mode_req = 1'b0;
@@ -526,19 +530,19 @@ module tb_frecon_ctrl;
         sweep(1.1, 0.50, 120.0, 170.0, CQ_TT, WINDOW_TT, 0.0, 1'b0, 2'b01, 2);
 
         // Prescaler delays at the edges of the region where s and s_half are steady
-        // At 2.3958 GHz (417.4 ps) with the fast corner's 54 ps window: s must change
-        // more than 54 ps after t6 rises and 54 ps before t0 rises, and s_half more
-        // than 54 ps after t0 rises and 54 ps before t6 rises.
+        // At 2.3958 GHz (417.4 ps, a twelfth of 34.8 ps) with the fast corner's 54 ps
+        // window: s must change more than 19.2 ps after t6 rises and 54 ps before t0
+        // rises, and s_half more than 54 ps after t0 rises and 54 ps before t11 rises.
         $display("region of the prescaler delays at 2.3958 GHz, window 54 ps");
-        region("s after t6",       2.3958, 0.50,  59.0, 100.0, CQ_FF, WINDOW_FF, 0.5);
-        region("s after t6",       2.3958, 0.50,  49.0, 100.0, CQ_FF, WINDOW_FF, 0.5);
-        region("s before t0",      2.3958, 0.50, 149.7, 100.0, CQ_FF, WINDOW_FF, 1.0);
-        region("s before t0",      2.3958, 0.50, 159.7, 100.0, CQ_FF, WINDOW_FF, 1.0);
-        region("s_half after t0",  2.3958, 0.47, 100.0,  71.5, CQ_FF, WINDOW_FF, 1.0);
-        region("s_half after t0",  2.3958, 0.47, 100.0,  61.5, CQ_FF, WINDOW_FF, 1.0);
-        region("s_half before t6", 2.3958, 0.53, 100.0, 136.9, CQ_FF, WINDOW_FF, 0.5);
-        region("s_half before t6", 2.3958, 0.53, 100.0, 146.9, CQ_FF, WINDOW_FF, 0.5);
-        region("s_half at 190 ps and 55% duty", 2.3958, 0.55, 100.0, 190.0, CQ_FF, WINDOW_FF, 0.5);
+        region("s after t11",       2.3958, 0.50,  24.2, 100.0, CQ_FF, WINDOW_FF, T11);
+        region("s after t11",       2.3958, 0.50,  14.2, 100.0, CQ_FF, WINDOW_FF, T11);
+        region("s before t0",       2.3958, 0.50, 149.7, 100.0, CQ_FF, WINDOW_FF, 1.0);
+        region("s before t0",       2.3958, 0.50, 159.7, 100.0, CQ_FF, WINDOW_FF, 1.0);
+        region("s_half after t0",   2.3958, 0.47, 100.0,  71.5, CQ_FF, WINDOW_FF, 1.0);
+        region("s_half after t0",   2.3958, 0.47, 100.0,  61.5, CQ_FF, WINDOW_FF, 1.0);
+        region("s_half before t11", 2.3958, 0.53, 100.0, 102.4, CQ_FF, WINDOW_FF, T11);
+        region("s_half before t11", 2.3958, 0.53, 100.0, 112.4, CQ_FF, WINDOW_FF, T11);
+        region("s_half at 190 ps and 55% duty", 2.3958, 0.55, 100.0, 190.0, CQ_FF, WINDOW_FF, T11);
 
         // Prescaler delays of each corner from the freq bench, extracted core
         // The early case takes the earliest change of s and of s_half (s_after_ps and
@@ -546,22 +550,35 @@ module tb_frecon_ctrl;
         // over both modes, at the m3 frequency and mean duty. ss_cold has no Liberty of
         // its own, so it takes the slow corner's window.
         $display("region at the prescaler delays of each corner");
-        region("tt early",      0.91674, 0.51546,  82.99, 131.18, CQ_TT, WINDOW_TT, 0.5);
+        region("tt early",      0.91674, 0.51546,  82.99, 131.18, CQ_TT, WINDOW_TT, T11);
         region("tt early",      0.91674, 0.51546,  82.99, 131.18, CQ_TT, WINDOW_TT, 1.0);
-        region("tt late",       0.91674, 0.51546, 136.43, 190.57, CQ_TT, WINDOW_TT, 0.5);
+        region("tt late",       0.91674, 0.51546, 136.43, 190.57, CQ_TT, WINDOW_TT, T11);
         region("tt late",       0.91674, 0.51546, 136.43, 190.57, CQ_TT, WINDOW_TT, 1.0);
-        region("ss_hot early",  0.57658, 0.51453, 131.35, 204.29, CQ_SS, WINDOW_SS, 0.5);
+        region("ss_hot early",  0.57658, 0.51453, 131.35, 204.29, CQ_SS, WINDOW_SS, T11);
         region("ss_hot early",  0.57658, 0.51453, 131.35, 204.29, CQ_SS, WINDOW_SS, 1.0);
-        region("ss_hot late",   0.57658, 0.51453, 215.45, 296.89, CQ_SS, WINDOW_SS, 0.5);
+        region("ss_hot late",   0.57658, 0.51453, 215.45, 296.89, CQ_SS, WINDOW_SS, T11);
         region("ss_hot late",   0.57658, 0.51453, 215.45, 296.89, CQ_SS, WINDOW_SS, 1.0);
-        region("ss_cold early", 0.68367, 0.51990, 134.85, 208.33, CQ_SS, WINDOW_SS, 0.5);
+        region("ss_cold early", 0.68367, 0.51990, 134.85, 208.33, CQ_SS, WINDOW_SS, T11);
         region("ss_cold early", 0.68367, 0.51990, 134.85, 208.33, CQ_SS, WINDOW_SS, 1.0);
-        region("ss_cold late",  0.68367, 0.51990, 225.19, 301.29, CQ_SS, WINDOW_SS, 0.5);
+        region("ss_cold late",  0.68367, 0.51990, 225.19, 301.29, CQ_SS, WINDOW_SS, T11);
         region("ss_cold late",  0.68367, 0.51990, 225.19, 301.29, CQ_SS, WINDOW_SS, 1.0);
-        region("ff_cold early", 1.3645,  0.52061,  55.06,  88.01, CQ_FF, WINDOW_FF, 0.5);
+        region("ff_cold early", 1.3645,  0.52061,  55.06,  88.01, CQ_FF, WINDOW_FF, T11);
         region("ff_cold early", 1.3645,  0.52061,  55.06,  88.01, CQ_FF, WINDOW_FF, 1.0);
-        region("ff_cold late",  1.3645,  0.52061,  89.77, 127.59, CQ_FF, WINDOW_FF, 0.5);
+        region("ff_cold late",  1.3645,  0.52061,  89.77, 127.59, CQ_FF, WINDOW_FF, T11);
         region("ff_cold late",  1.3645,  0.52061,  89.77, 127.59, CQ_FF, WINDOW_FF, 1.0);
+
+        // Sweep the whole q period at each corner's delays
+        // The region cases step t_a only near t11 and t0, so these sweeps take it
+        // across the whole q period in both modes.
+        $display("sweeps at the prescaler delays of each corner");
+        sweep(0.91674, 0.51546,  82.99, 131.18, CQ_TT, WINDOW_TT, 0.0, 1'b0, 2'b00, 0);
+        sweep(0.91674, 0.51546, 136.43, 190.57, CQ_TT, WINDOW_TT, 0.0, 1'b1, 2'b10, 0);
+        sweep(0.57658, 0.51453, 131.35, 204.29, CQ_SS, WINDOW_SS, 0.0, 1'b0, 2'b11, 0);
+        sweep(0.57658, 0.51453, 215.45, 296.89, CQ_SS, WINDOW_SS, 0.0, 1'b1, 2'b01, 0);
+        sweep(0.68367, 0.51990, 134.85, 208.33, CQ_SS, WINDOW_SS, 0.0, 1'b0, 2'b10, 0);
+        sweep(0.68367, 0.51990, 225.19, 301.29, CQ_SS, WINDOW_SS, 0.0, 1'b1, 2'b00, 0);
+        sweep(1.3645,  0.52061,  55.06,  88.01, CQ_FF, WINDOW_FF, 0.0, 1'b0, 2'b01, 0);
+        sweep(1.3645,  0.52061,  89.77, 127.59, CQ_FF, WINDOW_FF, 0.0, 1'b1, 2'b11, 0);
 
         // Disturb readings
         $display("err cases");

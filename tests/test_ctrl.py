@@ -59,8 +59,9 @@ def test_controller_bench(tmp_path):
     assert found["unknown_outputs"] == 0
     assert found["passed"] > 1300
 
-    # Every region edge has its outside case, the ss corners miss at the early s edge,
-    # and each miss is a whole period
-    assert len(found["misses"]) == 7
+    # Every region edge has its outside case, every corner case holds, and each miss is
+    # a whole period
+    assert len(found["misses"]) == 5
+    assert not [miss for miss in found["misses"] if "early" in miss or "late" in miss]
     for miss in found["misses"]:
         assert "worst |error| 11." in miss or "worst |error| 12." in miss, miss
