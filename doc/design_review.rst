@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it and reported only faults they could show. A
 second reading of the plan added cases R1 to R3, and a review of the macro as
-built on transistors added cases 16 to 20 and the check of the node links (L). The table keeps each failing
+built on transistors added cases 16 to 21 and the check of the node links (L). The table keeps each failing
 case, its severity, the fix and the test or run that covers it. Where the part
 that a case concerns is not built yet, the row says so and ``signoff/pending``
 lists it.
@@ -117,15 +117,17 @@ lists it.
      - serious
      - The plan read s for r from 10 through 11 to 3 and s_half for r from 4 to
        9. On transistors s changes at r 7.6 to 8.5 and s_half at 1.9 to 3.7,
-       later than the plan assumed, so s is now read for r of 0 to 5 and
-       s_half for r of 6 to 11. Every read is 1.6 twelfths or more from a
-       change, short of the plan's 2 twelfths.
+       later than the plan assumed, so s was read for r of 0 to 5 and s_half
+       for r of 6 to 11. On the extracted core s is read for r of 0 to 4 and
+       s_half for r of 5 to 11 (case 21). Every read is then 1.59 twelfths or
+       more from a change, short of the plan's 2 twelfths.
      - Controller testbench at 0.6 and 2.4 GHz, 47 to 53% duty and s changing
        at 7.3 to 8.8 twelfths. Bench ``freq`` prints the gap from each change
-       of s and s_half to the boundaries of its read slots at every corner.
-       On the extracted core, less the kit flop's setup and hold, the least
-       margins are 77 ps for s and 148 ps for s_half at ff_cold, 117 and 182 ps
-       at tt, 180 and 278 ps at ss_hot, and 184 and 210 ps at ss_cold.
+       of s to the rise of t6 and t0 and from each change of s_half to the
+       rise of t0 and t6 at every corner. On the extracted core, less the kit
+       flop's whole setup and hold window, the least margins are 62.1 ps for s
+       and 49.1 ps for s_half at ff_cold, 95.9 and 70.0 ps at tt, 133.9 and
+       87.5 ps at ss_hot, and 114.7 and 95.4 ps at ss_cold.
    * - 14
      - The s_half flip-flops loaded t6 alone, making it 4 to 8 ps late.
      - moderate
@@ -217,3 +219,19 @@ lists it.
        so they were kept as they are.
      - Rows ``phase_m3`` and ``phase_m5``, and the run recorded in
        ``doc/design_notes.md``.
+   * - 21
+     - On the extracted core s changes 83.0, 131.4, 134.9 and 55.1 ps after t6
+       rises (tt, ss_hot, ss_cold, ff_cold), against setup and hold windows of
+       78, 142 and 54 ps for the kit flop (typical, slow and fast). A capture
+       that decodes r = 5 just before t6 rises read s inside the window by
+       10.7 ps at ss_hot and 7.2 ps at ss_cold, and 14 and 8 of 49 readings at
+       those delays lost a whole period.
+     - serious
+     - s is read for r of 0 to 4 and s_half for r of 5 to 11, which moves one
+       twelfth of margin from s_half to s. Less the whole window, s keeps
+       95.9, 133.9, 114.7 and 62.1 ps and s_half 70.0, 87.5, 95.4 and 49.1 ps
+       (tt, ss_hot, ss_cold, ff_cold).
+     - Bench ``ctrl``, with a case 5 ps inside and 5 ps outside each edge of
+       the region at 2.3958 GHz, and the earliest and latest delays of each
+       corner stepped across t11 and t0 and swept over a q period. Bench
+       ``reading_m3`` at ss_hot with the new split.

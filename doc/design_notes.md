@@ -330,57 +330,81 @@ of the rank may sample anywhere in its own window.
 The bench holds every reading to 12 (t_b - t_a) f within one twelfth. It sweeps t_a
 across one q period in 24 steps, from each of the four prescaler start states, at 11
 settings from 0.6 to 2.4 GHz in both modes, at 47 to 53% duty, with q delays of 0 to
-500 ps, and twice more with a bubble next to the front. It also covers every err case
-(en low, test_en raised and dropped, mode_req changed in and before the window, and an
-undecodable capture), the start with en low, the reset in a window, and the reset test
-with every input unknown. `signoff sim signoff/frecon.toml ctrl` gave failures 0 and
-unknown_outputs 0, with 2038 checks passed and 7 expected misses, in 107 s.
+500 ps, and twice more with a bubble next to the front. It sweeps once more at the
+earliest and at the latest prescaler delays of each corner. It also covers every err
+case (en low, test_en raised and dropped, mode_req changed in and before the window,
+and an undecodable capture), the start with en low, the reset in a window, and the
+reset test with every input unknown. `signoff sim signoff/frecon.toml ctrl` gave
+failures 0 and unknown_outputs 0, with 2326 checks passed and 5 expected misses, in
+139 s.
 
-The controller reads s for r of 0 to 5 and s_half for r of 6 to 11. This choice holds
-while s changes more than one window after t6 rises and more than one window before t0
-rises, and s_half more than one window after t0 rises and more than one window before
-t6 rises. The table gives these four margins at each corner from the freq bench
-(`signoff sim signoff/frecon.toml freq --corner C`, extracted core, prescaler and tap
-loads on the schematic), as the least gap over both modes less the window. ss_cold has
-no Liberty of its own, so it takes the slow window.
+The controller reads s for r of 0 to 4 and s_half for r of 5 to 11. In the sorted
+order r = 5 begins as t11 rises, one twelfth before t6. s changes d_s after t6 rises
+and s_half d_h after t6 falls. Each copy must stay a whole setup and hold window (w)
+clear of the slots in which it is read, which gives four conditions. In twelfths of a
+period at the mesh frequency f, they are:
 
-| corner | f m3 (GHz) | t6 duty (%) | s after t6 rises (ps) | s_half after t6 falls (ps) | window (ps) | s after t6 | s before t0 | s_half after t0 | s_half before t6 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.917 | 51.5 | 83 to 136 | 131 to 191 | 78 | 5.0 | 331.0 | 70.0 | 260.0 |
-| ss_hot | 0.577 | 51.4 | 131 to 215 | 204 to 297 | 142 | -10.7 | 509.7 | 87.5 | 403.1 |
-| ss_cold | 0.684 | 52.0 | 135 to 225 | 208 to 301 | 142 | -7.2 | 364.2 | 95.4 | 258.9 |
-| ff_cold | 1.365 | 52.1 | 55 to 90 | 88 to 128 | 54 | 1.1 | 222.7 | 49.1 | 169.7 |
+| copy | edge | condition |
+|---|---|---|
+| s | after its last read slot (r = 4), which ends as t11 rises | 12 f d_s + 1 > 12 f w |
+| s | before its first read slot (r = 0), which begins as t0 rises | 12 f d_s + 12 f w < 6 |
+| s_half | after its last read slot (r = 11), which ends as t0 rises | 12 f d_h + 12 (duty - 0.5) > 12 f w |
+| s_half | before its first read slot (r = 5), which begins as t11 rises | 12 f d_h + 12 (duty - 0.5) + 12 f w < 5 |
 
-The delays are the earliest and latest change over both bits and both modes, taken
-back from the gaps that the freq bench prints (s_after_ps, s_before_ps, h_after_ps and
-h_before_ps). The bench runs each corner's earliest and latest delays across t6 and t0
-in 0.5 ps steps. At ss_hot 14 of 49 readings and at ss_cold 8 of 49 lost a whole period
-(11.8 twelfths), so the s edge misses at both slow corners, and these two cases are
-listed as misses. Note that the margin of the design review counts the hold time alone
-against the change of s (55 + 22 = 77 ps at ff_cold). Here the whole window counts,
-because the t6 flop that decides r can itself be read either way within its window.
+The whole window counts, not the hold time alone, because the flop of the tap that
+decides r can itself resolve either way within its own window. The table gives the
+four margins in picoseconds at each corner from the freq bench (`signoff sim
+signoff/frecon.toml freq --corner C`, extracted core, prescaler and tap loads on the
+schematic), as the least gap over both modes less the window. The last column is the
+left side of the s_half condition at t11, against its bound of 5. ss_cold has no
+Liberty of its own, so it takes the slow window.
 
-Reading s for r of 0 to 4 and s_half for r of 5 to 11 would move one twelfth (61 to
-145 ps) from the s_half-before-t6 margin to the s-after-t6 margin. By the table the s
-margin would then be 95.9, 133.8, 114.7 and 62.2 ps (tt, ss_hot, ss_cold, ff_cold) and
-the s_half margin 169.1, 258.6, 137.0 and 108.6 ps, so the least margin at every corner
-would be that of s_half after t0 (49.1 ps at ff_cold). The split is the architecture's
-and was not changed.
+| corner | f m3 (GHz) | t6 duty (%) | s after t6 rises (ps) | s_half after t6 falls (ps) | window (ps) | s after t11 | s before t0 | s_half after t0 | s_half before t11 | s_half at t11 (twelfths) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.917 | 51.5 | 83 to 136 | 131 to 191 | 78 | 95.9 | 331.0 | 70.0 | 169.1 | 3.14 |
+| ss_hot | 0.577 | 51.4 | 131 to 215 | 204 to 297 | 142 | 133.9 | 509.7 | 87.5 | 258.6 | 3.21 |
+| ss_cold | 0.684 | 52.0 | 135 to 225 | 208 to 301 | 142 | 114.7 | 364.2 | 95.4 | 137.1 | 3.88 |
+| ff_cold | 1.365 | 52.1 | 55 to 90 | 88 to 128 | 54 | 62.1 | 222.7 | 49.1 | 108.7 | 3.22 |
+
+The least margin at every corner is now that of s_half after t0, which the split does
+not move, and the smallest is 49.1 ps at ff_cold. The delays are the earliest and
+latest change over both bits and both modes, taken back from the gaps that the freq
+bench prints (s_after_ps, s_before_ps, h_after_ps and h_before_ps). Note that the freq
+bench still times its gaps against t6 and t0, so you add a twelfth to s_after_ps and
+take one from h_before_ps to get the margins at t11.
+
+The frecon architecture (Controller) reads s for r of 0 to 5 and gives 97 to 151 ps
+for the change of s after t6 rises. Those 97 to 151 ps date from the schematic with
+estimated wire loads at tt. On the extracted core s changes 83 to 136 ps after t6
+rises at tt, 131 to 215 ps at ss_hot, 135 to 225 ps at ss_cold and 55 to 90 ps at
+ff_cold.
+
+With the former split (s for r of 0 to 5, s_half for r of 6 to 11) s had to change a
+window after t6 rises. It cleared the window by 5.0 ps at tt and 1.1 ps at ff_cold,
+and changed inside it by 10.7 ps at ss_hot and 7.2 ps at ss_cold. In the ctrl bench
+with that split 14 of 49 readings at the ss_hot delays and 8 of 49 at the ss_cold
+delays lost a whole period (11.8 twelfths). Moving r = 5 to s_half moves one twelfth
+(61 to 145 ps) from the margin of s_half before its first read slot to that of s after
+its last.
+
+The bench runs each corner's earliest and latest delays across t11 and t0 in 0.5 ps
+steps, and sweeps them across a whole q period in both modes. All 16 region cases and
+all 8 sweeps at the corner delays held, with a worst error of 0.824 twelfths.
 
 The region itself is checked at 2.3958 GHz with the fast window of 54 ps, a case 5 ps
 inside and a case 5 ps outside each of the four edges. Every inside case held, and
-every outside case lost a whole period in 3 to 9 of 49 readings. With 55% duty a d_h of
-190 ps puts the change of s_half 2.2 ps after t6 rises, and 18 of 49 readings lost a
+every outside case lost a whole period in 2 to 5 of 49 readings. With 55% duty a d_h of
+190 ps puts the change of s_half 37 ps after t11 rises, and 33 of 49 readings lost a
 period. The outside cases are printed as expected misses and not counted in failures.
 An outside case that does not miss counts as a failure, since the edge would then not
 be where the margins put it.
 
 The planted fault `counter_state` (`tests/faults/counter_state.patch`) reads R in
 prescaler state 3 instead of F. On a patched copy `signoff sim signoff/frecon.toml
-ctrl` gave failures 224, with errors of 47 to 49 twelfths, so the row ctrl_bench
+ctrl` gave failures 276, with errors of 47.1 to 48.8 twelfths, so the row ctrl_bench
 catches it. The fault has not been through `signoff run --only faults`, which first
 runs every row on a clean copy and would take most of the whole sign-off run's CPU
-time. The bench adds about 1.8 CPU minutes to the sign-off run, and its fault about 1.8
+time. The bench adds about 2.3 CPU minutes to the sign-off run, and its fault about 2.3
 more.
 
 ## Benches
@@ -428,10 +452,13 @@ each. Real minus copy in the fundamental is then within 0.55 deg at every corner
 remains. This is left as it is.
 
 **The plan placed the change of s at 6.6 to 7.5 twelfths.** With its output inverters
-and loads the transistor prescaler changes s 97 to 151 ps after t6 rises and s_half
-141 to 197 ps after t6 falls at tt (1.6 to 2.5 and 2.3 to 3.3 twelfths, about the same
-at ss_hot and ff_cold). The controller's split between s and s_half moved to r of 0 to
-5 and 6 to 11, which keeps every read 1.6 twelfths from a change at 47 to 53% duty.
+and loads the transistor prescaler on the schematic changed s 97 to 151 ps after t6
+rises and s_half 141 to 197 ps after t6 falls at tt (1.6 to 2.5 and 2.3 to 3.3
+twelfths, about the same at ss_hot and ff_cold). The controller's split between s and
+s_half then moved to r of 0 to 5 and 6 to 11, which kept every read 1.6 twelfths from
+a change at 47 to 53% duty. On the extracted core the split moved again, to r of 0 to
+4 and 5 to 11, so that s clears the capture flop's whole setup and hold window at
+every corner (see Controller bench).
 
 **Operating points failed at ss_cold.** With a steady supply, some mismatch samples of
 the phase deck, one random state of the start-up bench and the m5 reading found no
@@ -525,9 +552,9 @@ and wcs runs of one transistor corner agree to 0.01%.
 
 The mode gate ratio is lowest at ff_hot_lv (11190 in m3 against the row's 10), where
 the off gate leaks most. The header drops at most 6.4 mV. The prescaler's read margins
-stay inside those of the locked corners (s at least 55 ps after its read slot, at
-ff_cold_wcs). The phase figures have no mismatch, so they show the systematic part
-alone.
+stay inside those of the locked corners. At ff_cold_wcs s changes at least 55 ps after
+t6 rises, which is 116 ps after its last read slot with the split of r of 0 to 4 and 5
+to 11. The phase figures have no mismatch, so they show the systematic part alone.
 
 **p1 missed full swing at ff_hot_lv in m5.** From enable in m5, p1, the m5 loop net that
 runs between the two rows of the drawn loop, swung over 74.3% of the supply against
