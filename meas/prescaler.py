@@ -29,11 +29,12 @@ def gaps(changes_at, before, after):
 def read_margins(time, t0, t6, s_bits, h_bits, level, start, stop):
     """Gaps in seconds between each prescaler change and the fine-phase boundaries around it.
 
-    s is read from the rise of t0 (r = 0) up to the rise of t6 (r = 6), and s_half from the
-    rise of t6 up to the next rise of t0. s changes after t6 rises and s_half after t6
-    falls, so s_after is how long after the rise of t6 that s changed (against hold),
-    s_before how long before the next rise of t0 (against setup), and likewise for s_half
-    with the two boundaries exchanged."""
+    s changes after t6 rises and s_half after t6 falls. s_after is how long after the rise
+    of t6 that s changed, s_before how long before the next rise of t0, h_after how long
+    after the rise of t0 that s_half changed and h_before how long before the next rise of
+    t6. The controller reads s up to the rise of t11 (r = 5), a twelfth before t6, and
+    s_half from there to the next rise of t0, so its margins at t11 are s_after plus a
+    twelfth and h_before less a twelfth."""
     t0_rise = crossings(time, t0, level, "rise", start, stop)
     t6_rise = crossings(time, t6, level, "rise", start, stop)
     t6_fall = crossings(time, t6, level, "fall", start, stop)
