@@ -234,4 +234,5 @@ lists it.
      - Bench ``ctrl``, with a case 5 ps inside and 5 ps outside each edge of
        the region at 2.3958 GHz, and the earliest and latest delays of each
        corner stepped across t11 and t0 and swept over a q period. Bench
-       ``reading_m3`` at ss_hot with the new split.
+       ``reading_m3`` at ss_hot with the new split and the extracted core
+       (periods_x12 1384, error 0.0156%).

@@ -308,6 +308,11 @@ The macro still reads with the new controller. `signoff sim signoff/frecon.toml
 reading_m3 --corner tt` with the con_core netlist extracted by Magic gave periods_x12 2200, a reported
 0.91667 GHz against 0.91674 GHz from the mesh transient, an error of 0.0084%, in 11.5
 minutes of one core.
+With s read for r of 0 to 4 and s_half for r of 5 to 11, `signoff sim
+signoff/frecon.toml reading_m3 --corner ss_hot` on the same extracted con_core gave
+periods_x12 1384, a reported 0.57667 GHz against 0.57658 GHz from the mesh transient,
+an error of 0.0156%, in 8.2 minutes of one core. The header, the prescaler and the
+capture rank in this run are schematics.
 
 ## Controller bench
 
