@@ -293,7 +293,7 @@ The scan chain is the 64 flip-flops of the raw words themselves, so it adds no
 storage, only a multiplexer at each input. It shifts only between readings, because a
 shift during a window would change the words that the reading is formed from. The
 controller still goes through Yosys (`read_slang`, `synth -top frecon_ctrl`) with no
-error or warning of its own, at 875 generic cells. The kit's OpenROAD flow has not been
+error or warning of its own, at 887 generic cells. The kit's OpenROAD flow has not been
 run on it.
 
 The ctrl bench checks test mode in Icarus. Out of test mode tout stayed low for 600
