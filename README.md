@@ -128,6 +128,7 @@ CI. `.ci/run` is what CI runs.
 | `rtl/` | `frecon_ctrl`, the controller |
 | `sim/` | the controller's co-simulation wrapper and its testbench |
 | `layout/` | the Magic script of `con_core`, its core bench, the kit rule script and the layout picture's generator |
+| `model/` | the real-number model of the header and mesh (`frecon_model`, `frecon_taps`), its testbench and the parameters of the tt fit |
 | `benches/` | sign-off benches (ngspice decks and their Python scripts) |
 | `meas/` | frequency, phase, settling, current and reading measurements |
 | `tests/` | tests, with their inputs in `tests/cases/` |
