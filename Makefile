@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl layout rules test reading signoff crossings clean
+.PHONY: all setup netlists rtl layout rules test reading plots signoff crossings clean
 
 all: netlists rtl layout
 
@@ -44,8 +44,17 @@ build/sim/ctrl.vvp: rtl/frecon_ctrl.sv sim/ctrl_cosim.v
 test: setup all
 	$(PYTHON) -m pytest -q tests
 
+# Follow the bench's log while signoff runs it, then give signoff's own verdict and status
+READING_OUT ?= build/signoff/frecon
+READING_LOG := $(READING_OUT)/spec/reading_m3/tt/command.log
 reading: setup all
-	signoff sim signoff/frecon.toml reading_m3 --corner tt
+	@mkdir -p build
+	@rm -f $(READING_LOG)
+	@signoff sim signoff/frecon.toml reading_m3 --corner tt --out $(READING_OUT) > build/reading.log 2>&1 & pid=$$!; \
+	  echo "reading: signoff sim reading_m3 at tt, about 12 minutes, following $(READING_LOG)"; \
+	  until test -f $(READING_LOG) || ! kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	  test -f $(READING_LOG) && tail -n +1 --pid=$$pid -f $(READING_LOG); \
+	  wait $$pid; status=$$?; cat build/reading.log; echo "reading: signoff exited with status $$status"; exit $$status
 
 signoff: all
 	signoff run signoff/frecon.toml

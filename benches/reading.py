@@ -2,7 +2,11 @@
 """One reading of the whole macro against the mesh transient"""
 
 import argparse
+import re
+import subprocess
 import sys
+import threading
+import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -26,6 +30,9 @@ LEAD = 0.1e-9
 LEAD_MAX = 0.2e-9
 # The first run goes on long enough to see two q edges at 0.5 GHz
 PRE_AFTER = 20e-9
+# Each run pauses this many times to report how far the transient has got
+REPORTS = 10
+REACHED = re.compile(r"^transient_time\s+(\S+)", re.M)
 
 # The supply ramps up from 0 V, so the operating point is the trivial one. At ss_cold
 # with a steady supply it failed to converge.
@@ -56,7 +63,7 @@ xdut clk rst_n en start mode_req test_en scan_en scan_in
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-run
+{run}
 wrdata {name}.dat v(xdut.t0) v(xdut.s1) v(xdut.window) v(clk) v(done) v(err) {bits}
 .endc
 """
@@ -67,14 +74,61 @@ def sources(vdd, shift):
                           en_at=EN_AT, en_edge=EN_AT + 50e-12)
 
 
-def whole_run(where, name, mode_level, shift, stop):
+def whole_run(where, name, mode, shift, stop):
     """Run the whole macro with clk delayed by shift until stop, and read back its waveforms."""
     vdd = where["vdd"]
+    mode_level = vdd if mode == "m5" else 0.0
     body = MAIN.format(frecon=simulate.with_cosim(where, "spice/frecon.spice"), sources=sources(vdd, shift), vdd=vdd,
                        reset_at=RESET_AT, reset_edge=RESET_AT + 50e-12, start_at=START_AT, start_edge=START_AT + 50e-12,
-                       mode_level=mode_level, stop=stop, bits=" ".join(f"v(p{n})" for n in range(16)), name=name)
-    simulate.run(simulate.deck(where, name, body), minutes=40)
+                       mode_level=mode_level, stop=stop, run=paused_run(stop), bits=" ".join(f"v(p{n})" for n in range(16)), name=name)
+    run_reporting(simulate.deck(where, name, body), f"{mode}: {name} run", stop, minutes=40)
     return read_wrdata(where["dir"] / f"{name}.dat")
+
+
+def paused_run(stop, reports=REPORTS):
+    """The .control lines that run the transient to stop, pausing to echo the time reached.
+
+    Each pause is a stop condition checked at the accepted time points, so it adds no
+    breakpoint and the time steps stay those of one plain run. A met condition is
+    deleted before the run resumes, since it would otherwise stop every later step."""
+    lines = []
+    for k in range(1, reports):
+        lines += [f"stop when time > {stop * k / reports:.6g}", "run" if k == 1 else "resume",
+                  "let reached = time[length(time) - 1]", "echo transient_time $&reached", "delete all"]
+    lines.append("resume" if reports > 1 else "run")
+    return "\n".join(lines)
+
+
+def run_reporting(path, label, stop, minutes=30):
+    """Run one deck with one thread as simulate.run does, and print the time that the transient reaches."""
+    # Line buffering lets each echo through the pipe as it is printed
+    command = ["stdbuf", "-oL", "ngspice", "-b", path.name]
+    began = clock.monotonic()
+    process = subprocess.Popen(command, cwd=path.parent, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    timer = threading.Timer(minutes * 60, process.kill)
+    timer.start()
+    lines = []
+    try:
+        for line in process.stdout:
+            lines.append(line)
+            reached = REACHED.match(line)
+            if reached:
+                seconds = float(reached[1])
+                print(f"reading {label} at {seconds * 1e9:.0f} of {stop * 1e9:.0f} ns "
+                      f"({seconds / stop * 100:.0f}%), {(clock.monotonic() - began) / 60:.1f} min")
+        process.wait()
+    finally:
+        timed_out = not timer.is_alive()
+        timer.cancel()
+    text = "".join(lines)
+    path.with_suffix(".log").write_text(text)
+    if timed_out:
+        raise simulate.SimulationError(f"{path.name} had not finished after {minutes} minutes")
+    if process.returncode != 0 or simulate.ERROR.search(text):
+        found = simulate.ERROR.search(text)
+        raise simulate.SimulationError(f"{path.name} failed ({found[0] if found else f'exit {process.returncode}'}); "
+                                       f"see {path.with_suffix('.log')}")
+    return text
 
 
 def clock_shift(q_edges, t_a):
@@ -91,7 +145,6 @@ def main():
     mode = parser.parse_args().mode
     where = simulate.corner()
     vdd = where["vdd"]
-    mode_level = vdd if mode == "m5" else 0.0
     t_a = CLK_DELAY + EDGE_A * CLK_PERIOD
 
     # Time the q edges and set the clock phase
@@ -102,13 +155,13 @@ def main():
     shift = 0.0
     if where["process"] == "tt":
         print(f"reading {mode}: first run to {(t_a + PRE_AFTER) * 1e9:.0f} ns with clk undelayed")
-        time, vectors = whole_run(where, "first", mode_level, 0.0, t_a + PRE_AFTER)
+        time, vectors = whole_run(where, "first", mode, 0.0, t_a + PRE_AFTER)
         shift = clock_shift(mesh.crossings(time, signal(vectors, "xdut.s1"), vdd / 2, "rise"), t_a)
     print(f"reading {mode}: clk delayed by {shift * 1e9:.4f} ns")
 
     # Run the whole macro
     print(f"reading {mode}: whole macro with the controller to {(STOP + shift) * 1e9:.0f} ns")
-    time, vectors = whole_run(where, "main", mode_level, shift, STOP + shift)
+    time, vectors = whole_run(where, "main", mode, shift, STOP + shift)
 
     # Find the window's clock edges
     clk_edges = mesh.crossings(time, signal(vectors, "clk"), vdd / 2, "rise")
