@@ -59,6 +59,12 @@ reading: setup all
 signoff: all
 	signoff run signoff/frecon.toml
 
+# Draw the datasheet's plots into doc/ from a sign-off run and its model runs
+PLOTS_RUN ?= build/signoff/frecon
+PLOTS_MODEL ?= $(PLOTS_RUN)/spec/model
+plots:
+	$(PYTHON) doc/plots.py $(PLOTS_RUN) $(PLOTS_MODEL)
+
 # Run the shortest bench of each block at the crossings, outside CI
 crossings: all
 	@mkdir -p build/crossings
