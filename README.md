@@ -121,6 +121,25 @@ signoff/con_core.toml` signs off the drawn core alone. `make crossings` runs the
 shortest bench of each block at the crossings of the specification's ranges, outside
 CI. `.ci/run` is what CI runs.
 
+`make reading` takes about 12 minutes on one core. It prints each step of the bench and, ten times
+during each ngspice run, how far the transient has got, and then signoff's own verdict. The
+transient pauses on stop conditions that add no time step, so the waveforms and figures are those
+of one uninterrupted run.
+
+`make plots` draws the datasheet's plots into `doc/` from a sign-off run (`PLOTS_RUN`, by default
+`build/signoff/frecon`) and its model runs (`PLOTS_MODEL`, by default `spec/model` in that run).
+The script stops with a message if a run folder, file or figure is missing, and draws nothing
+then. The plots in `doc/` now come from a whole sign-off run without the model bench and from a
+separate `signoff sim signoff/frecon.toml model` run at the four corners, both with con_core
+extracted. Each plot names its source and view under it.
+
+| plot | contents |
+|---|---|
+| `doc/freq_supply.png` | mesh frequency against supply in both modes, model lines and transistor points at each corner's temperature |
+| `doc/phase_mismatch.png` | phase step error of the 12 mismatch seeds at each corner, both modes, against the 4 deg limit |
+| `doc/startup_ss_hot.png` | the 12 taps after enable in m5 at ss_hot, the slowest start |
+| `doc/supply_current.png` | supply current by block at tt |
+
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells (inverters, transmission gate, tap buffer, header, TSPC stage, clock-input copy) |
@@ -133,4 +152,4 @@ CI. `.ci/run` is what CI runs.
 | `meas/` | frequency, phase, settling, current and reading measurements |
 | `tests/` | tests, with their inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | design review, design notes, the layout picture, and the datasheet plots with their script `plots.py` |
