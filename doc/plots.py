@@ -9,7 +9,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+import matplotlib
 import numpy as np
+from PIL import Image
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -240,6 +245,8 @@ def gather(run, model_folder):
     rows = values(run / "spec" / "values.csv")
     data["phase"] = {mode: phase_samples(rows, f"phase_{mode}") for mode in MODES}
     data["phase_limit"] = limit("phase_m3", "max")
+    if limit("phase_m5", "max") != data["phase_limit"]:
+        raise PlotError("phase_m3 and phase_m5 have different limits, and the plot draws one")
     for mode in MODES:
         corner, seed, value = worst_sample(data["phase"][mode])
         say(f"phase_{mode}, worst {value:.2f} deg at {corner} sample {seed}")
@@ -268,9 +275,6 @@ def gather(run, model_folder):
 # Drawing
 
 def figure(rows=1, columns=1, **options):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 8, "axes.titlesize": 9})
     return plt.subplots(rows, columns, figsize=SIZE_INCHES, dpi=DPI, **options)
 
@@ -278,11 +282,9 @@ def figure(rows=1, columns=1, **options):
 def save(fig, caption, path):
     fig.text(0.01, 0.01, caption, fontsize=6.5, color="0.3", va="bottom")
     fig.savefig(path, dpi=DPI)
-    import matplotlib.pyplot as plt
     plt.close(fig)
 
     # Store it with a palette to keep the file small
-    from PIL import Image
     with Image.open(path) as image:
         image.convert("RGB").quantize(colors=64).save(path, optimize=True)
     say(f"wrote {path} ({path.stat().st_size // 1024} kB)")
@@ -341,9 +343,9 @@ def plot_startup(data, path):
     fig, axis = figure()
     time, taps = data["startup"]
     celsius, supply = data["startup_conditions"]
-    colours = [plt_colour(k) for k in range(12)]
-    for k, (tap, colour) in enumerate(zip(taps, colours)):
-        axis.plot(time * 1e9, tap, color=colour, lw=0.8)
+    # Colour each tap by its phase in the wound order
+    for k, tap in enumerate(taps):
+        axis.plot(time * 1e9, tap, color=matplotlib.colormaps["hsv"](((210 * k) % 360) / 360), lw=0.8)
     settled = EN_AT + data["settle_ns"] * 1e-9
     axis.axvline(EN_AT * 1e9, color="k", ls=":", lw=1)
     axis.axvline(settled * 1e9, color="k", ls="--", lw=1)
@@ -360,11 +362,6 @@ def plot_startup(data, path):
     axis.set_title(f"Start from enable, mode m5 at {STARTUP_CORNER} ({supply:g} V, {celsius:g} C)")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     save(fig, f"spec/startup/{STARTUP_CORNER}/{STARTUP_RUN}.dat, {data['kind']}, {data['view']}, transistors.", path)
-
-
-def plt_colour(k):
-    import matplotlib
-    return matplotlib.colormaps["hsv"](((210 * k) % 360) / 360)
 
 
 def plot_current(data, path):
