@@ -32,6 +32,8 @@ LEAD_MAX = 0.2e-9
 PRE_AFTER = 20e-9
 # Each run pauses this many times to report how far the transient has got
 REPORTS = 10
+# Time step of the transient, which is also its largest step
+TRAN_STEP = 10e-12
 REACHED = re.compile(r"^transient_time\s+(\S+)", re.M)
 
 # The supply ramps up from 0 V, so the operating point is the trivial one. At ss_cold
@@ -58,7 +60,7 @@ vscan_en scan_en 0 dc 0
 vscan_in scan_in 0 dc 0
 xdut clk rst_n en start mode_req test_en scan_en scan_in
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 done err tout scan_out vdd 0 frecon
-.tran 10p {stop}
+.tran {step:g} {stop}
 .control
 set xtrtol=7
 set wr_singlescale
@@ -80,20 +82,22 @@ def whole_run(where, name, mode, shift, stop):
     mode_level = vdd if mode == "m5" else 0.0
     body = MAIN.format(frecon=simulate.with_cosim(where, "spice/frecon.spice"), sources=sources(vdd, shift), vdd=vdd,
                        reset_at=RESET_AT, reset_edge=RESET_AT + 50e-12, start_at=START_AT, start_edge=START_AT + 50e-12,
-                       mode_level=mode_level, stop=stop, run=paused_run(stop), bits=" ".join(f"v(p{n})" for n in range(16)), name=name)
+                       mode_level=mode_level, step=TRAN_STEP, stop=stop, run=paused_run(stop), bits=" ".join(f"v(p{n})" for n in range(16)), name=name)
     run_reporting(simulate.deck(where, name, body), f"{mode}: {name} run", stop, minutes=40)
     return read_wrdata(where["dir"] / f"{name}.dat")
 
 
-def paused_run(stop, reports=REPORTS):
+def paused_run(stop, step=TRAN_STEP, reports=REPORTS):
     """The .control lines that run the transient to stop, pausing to echo the time reached.
 
-    Each pause is a stop condition checked at the accepted time points, so it adds no
-    breakpoint and the time steps stay those of one plain run. A met condition is
-    deleted before the run resumes, since it would otherwise stop every later step."""
+    The pauses count accepted time points (stop after), because a condition on time
+    (stop when time > t) puts a breakpoint at t and changes every later step. No step
+    is longer than the .tran step, so a run has at least stop / step points and every
+    pause is reached. A pause is deleted before the run resumes."""
+    points = stop / step
     lines = []
     for k in range(1, reports):
-        lines += [f"stop when time > {stop * k / reports:.6g}", "run" if k == 1 else "resume",
+        lines += [f"stop after {int(points * k / reports)}", "run" if k == 1 else "resume",
                   "let reached = time[length(time) - 1]", "echo transient_time $&reached", "delete all"]
     lines.append("resume" if reports > 1 else "run")
     return "\n".join(lines)

@@ -18,12 +18,13 @@ def deck(folder, name, run):
 
 
 def test_paused_run_reports_and_keeps_the_waveforms(tmp_path, capsys):
-    print("a 40 ns run paused nine times against the same run in one piece")
+    print("a 40 ns run paused nine times against the same run in one piece, time steps included")
     reading.run_reporting(deck(tmp_path, "plain", "run"), "m3: plain run", STOP)
     reading.run_reporting(deck(tmp_path, "paused", reading.paused_run(STOP)), "m3: paused run", STOP)
     printed = capsys.readouterr().out
     reached = [float(value) for value in re.findall(r"paused run at (\d+) of 40 ns", printed)]
-    assert reached == [4, 8, 12, 16, 20, 24, 28, 32, 36]
+    assert len(reached) == 9
+    assert reached == sorted(reached) and 2 <= reached[0] <= 4 and 30 <= reached[-1] <= 36
     assert "plain run at" not in printed
     plain = (tmp_path / "plain.dat").read_text()
     assert len(plain.splitlines()) > 1000
@@ -32,17 +33,18 @@ def test_paused_run_reports_and_keeps_the_waveforms(tmp_path, capsys):
 
 
 def test_paused_run_lines():
-    print("one stop, echo and delete for each of the first nine tenths, then a last resume")
+    print("one stop, echo and delete for each of the first nine tenths of the 4000 points, then a last resume")
     lines = reading.paused_run(STOP).splitlines()
-    assert lines[0] == "stop when time > 4e-09"
+    assert lines[0] == "stop after 400"
+    assert lines[-6] == "stop after 3600"
     assert lines[1] == "run" and lines[-1] == "resume"
     assert lines.count("delete all") == 9 and lines.count("resume") == 9
     assert reading.paused_run(STOP, reports=1) == "run"
 
 
 def test_failed_run_raises(tmp_path):
-    print("a deck that includes a file that does not exist")
+    print("a deck with an instance of a subcircuit that does not exist")
     path = deck(tmp_path, "broken", reading.paused_run(STOP))
-    path.write_text(path.read_text().replace("* pulse", '* pulse\n.include "no_such_file.spice"', 1))
+    path.write_text(path.read_text().replace(".tran", "xbroken a 0 no_such_cell\n.tran", 1))
     with pytest.raises(simulate.SimulationError, match="broken.sp failed"):
         reading.run_reporting(path, "m3: broken run", STOP)
