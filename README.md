@@ -121,10 +121,11 @@ signoff/con_core.toml` signs off the drawn core alone. `make crossings` runs the
 shortest bench of each block at the crossings of the specification's ranges, outside
 CI. `.ci/run` is what CI runs.
 
-`make reading` takes about 12 minutes on one core. It prints each step of the bench and, ten times
-during each ngspice run, how far the transient has got, and then signoff's own verdict. The
-transient pauses on stop conditions that add no time step, so the waveforms and figures are those
-of one uninterrupted run.
+`make reading` takes about 13 minutes on one core. It prints each step of the bench, how far the
+transient has got at each tenth of every ngspice run, and then signoff's own verdict and exit
+status. The transient pauses after a count of time points (`stop after`), never at a time
+(`stop when time > t`), because a stop at a time adds a breakpoint there and moves every later
+step. Counted pauses leave the time steps, and so the figures, those of one uninterrupted run.
 
 `make plots` draws the datasheet's plots into `doc/` from a sign-off run (`PLOTS_RUN`, by default
 `build/signoff/frecon`) and its model runs (`PLOTS_MODEL`, by default `spec/model` in that run).
