@@ -31,6 +31,46 @@ twelfths of a mesh period in the window.
 
 The reported frequency is periods_x12 / (12 x 200 ns).
 
+## Results
+
+Every figure comes from one whole sign-off run, `signoff run signoff/frecon.toml -j 8`
+(36.5 minutes of wall time, 229 CPU minutes), with `con_core` extracted from its layout
+(capacitance only). The header, prescaler, capture rank and wiring outside the core are
+schematics, so signoff's own table calls the analog figures "on the schematic". The
+model rows compare the model with those transistor runs, and the controller rows come
+from Icarus and from the routed controller.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | margin | view |
+|---|---|---|---|---|---|---|---|
+| freq_m3 (GHz) | 0.5 to 3 | 0.917 | 0.577 | 0.684 | 1.365 | 15% | extracted core |
+| freq_m5 (GHz) | 0.5 to 3 | 0.915 | 0.576 | 0.682 | 1.362 | 15% | extracted core |
+| read_err_m3 (%) | at most 0.2 | 0.016 | 0.004 | 0.004 | 0.016 | 92% | extracted core, RTL co-simulated |
+| read_err_m5 (%) | at most 0.2 | 0.016 | 0.004 | 0.000 | 0.005 | 92% | extracted core, RTL co-simulated |
+| startup (ns) | at most 10 | 2.35 | 3.93 | 3.83 | 1.53 | 61% | extracted core |
+| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 2.52 | 75% | extracted core |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 4.00 | 4.13 | 4.16 | 3.80 | missed by 0.16 deg | extracted core |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.43 | 3.72 | 3.91 | 3.21 | 2% | extracted core |
+| fast_slow (%) | at least 20 | 36.9 | | | | 84% | extracted core |
+| supply_current (mA) | at most 2 | 1.832 | | | | 8% | extracted core |
+| mode_gate_m3, m5 | at least 10 | 8.4e6, 4.0e7 | 6.8e5, 2.1e6 | 1.7e10, 3.0e11 | 4.5e7, 1.9e8 | large | extracted core |
+| model_m3 (%) | at most 2 | 0.061 | 0.031 | 0.064 | 0.074 | 96% | model against extracted core |
+| model_m5 (%) | at most 2 | 0.063 | 0.024 | 0.057 | 0.078 | 96% | model against extracted core |
+| ctrl_bench, failures | 0 | 0 | | | | met | RTL in Icarus around the tap model |
+| ctrl_reset, unknown outputs | 0 | 0 | | | | met | RTL in Icarus |
+| flow_violations | 0 | 0 | | | | met | routed controller |
+| flow_setup_slack (ns) | at least 0 | 0.104 | | | | met | routed controller, slow and fast, 5% derate |
+| flow_hold_slack (ns) | at least 0 | 0.089 | | | | met | routed controller, slow and fast, 5% derate |
+| core_step (deg), con_core alone | at most 1 | 0.42 to 0.66 over the four corners | | | | 34% | extracted core (`signoff run signoff/con_core.toml`) |
+
+The stretch rows (phase within 2 deg) are missed. phase_m3 misses its 4 deg at ss_cold
+(sample 1), ss_hot and by a hair at tt, and stands in `signoff/pending`. The three
+planted faults of this configuration (crossed mode lines, a narrow header, the counter
+read in the wrong prescaler state) are caught, and the layout fault of con_core
+(n4 padded like the plain nodes) is caught by core_step.
+
+The datasheet, `doc/datasheet.md`, gives the reading, the ports, the prescaler's read
+region, test mode, scan order and the main curves.
+
 ## Ports
 
 | port | direction | function |
@@ -95,38 +135,6 @@ core alone. The layout is 8763 um2.
 
 ![con_core layout](doc/con_core_layout.png)
 
-## Results
-
-The figures per corner come from the whole sign-off run (`signoff run
-signoff/frecon.toml`) with `con_core` extracted from its layout (capacitance only).
-The header, the prescaler, the capture rank and the wiring outside the core are
-still schematics, so signoff's own table calls these figures "on the schematic". The
-last column gives the worst figure before the core was drawn, from `signoff sim` on
-the schematic with estimated wire loads at the same device sizes.
-
-| row | specification | tt | ss_hot | ss_cold | ff_cold | schematic, worst |
-|---|---|---|---|---|---|---|
-| freq_m3 (GHz) | 0.5 to 3 | 0.917 | 0.577 | 0.684 | 1.365 | 0.611 (ss_hot) |
-| freq_m5 (GHz) | 0.5 to 3 | 0.915 | 0.576 | 0.683 | 1.362 | 0.608 (ss_hot) |
-| read_err_m3 (%) | at most 0.2 | 0.008 | 0.016 | 0.011 | 0.025 | 0.019, landed sizes |
-| read_err_m5 (%) | at most 0.2 | 0.015 | 0.015 | 0.033 | 0.021 | 0.027, landed sizes |
-| startup (ns) | at most 10 | 2.81 | 5.77 | 5.31 | 1.64 | 4.64 (ss_cold) |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | 3.03 | 3.34 | 3.29 | 2.96 | 3.14 (ss_cold) |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.01 | 2.98 | 3.27 | 2.90 | 3.51 (ss_cold) |
-| fast_slow (%) | at least 20 | 36.8 | | | | 41.4 |
-| supply_current (mA) | at most 2 | 1.831 | | | | 1.968 |
-| mode_gate_m3, m5 | at least 10 | 6.9e6, 4.4e7 | 6.3e5, 2.2e6 | 1.7e10, 3.3e11 | 3.3e7, 2.2e8 | 9.3e4 |
-| core_step (deg), con_core alone | at most 1 | 0.41 to 0.65 over the four corners | | | | |
-
-The phase step is the worse of the fundamental and the rising mid-supply crossings.
-At tt the supply current divides into 1.101 mA for the header and mesh, 0.549 mA for
-the tap buffers and 0.181 mA for the prescaler with its clock-input copies. The
-stretch rows (2 deg) are missed, at 3.34 deg. The prescaler divides by 4 at every
-corner. The drawn core runs about 7% slower than the schematic with estimated wire
-loads, because its node wires carry more capacitance than the estimate. The slowest
-start is from enable in m5 at ss_hot, where p2, an inner net of the five-inverter loop,
-settles last. What is not met stands in `signoff/pending`.
-
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification
@@ -152,7 +160,7 @@ the kit's rules on it with `layout/kit_rules.py`: every N+ area outside a well w
 20 um of a substrate tie (LU.b), and the space beside wide metal lines. `make flow`
 runs the controller through the kit's OpenROAD flow to a routed layout under
 `build/flow/` and prints its violations and slack (about 5 CPU minutes). `make
-signoff` runs the whole sign-off (about 190 CPU minutes, 36 minutes on 6 cores), and `signoff run
+signoff` runs the whole sign-off (about 229 CPU minutes, 37 minutes on 8 cores), and `signoff run
 signoff/con_core.toml` signs off the drawn core alone. `make crossings` runs the
 shortest bench of each block at the crossings of the specification's ranges, outside
 CI. `.ci/run` is what CI runs.
@@ -166,8 +174,7 @@ step. Counted pauses leave the time steps, and so the figures, those of one unin
 `make plots` draws the datasheet's plots into `doc/` from a sign-off run (`PLOTS_RUN`, by default
 `build/signoff/frecon`) and its model runs (`PLOTS_MODEL`, by default `spec/model` in that run).
 The script stops with a message if a run folder, file or figure is missing, and draws nothing
-then. The plots in `doc/` now come from a whole sign-off run without the model bench and from a
-separate `signoff sim signoff/frecon.toml model` run at the four corners, both with con_core
+then. The plots in `doc/` come from the whole sign-off run of the results table, with con_core
 extracted. Each plot names its source and view under it.
 
 | plot | contents |

@@ -780,3 +780,14 @@ con_core.
 The fault is caught on model_m5 at tt, ss_hot and ss_cold, with most margin at
 ss_cold. At tt and ss_hot the margin is below 0.1%, so a change of the mesh's
 current can move those two corners back under the row.
+
+## After the last merge
+
+**phase_m3 missed 4 deg after x4 was widened.** The whole sign-off run after x4 got
+its own leaf cell (`signoff run signoff/frecon.toml -j 8`, 36.5 minutes, 229 CPU
+minutes) gave phase_m3 at most 4.16 deg (ss_cold, sample 1) and phase_m5 3.91 deg.
+`signoff sim signoff/frecon.toml phase --corner ss_cold --samples 2` gave 3.00 and
+3.29 deg on the netlist before the change and 4.16 and 2.60 deg after it, while both
+gave 0.53 and 0.57 deg with no mismatch. The new cell changes the devices' mismatch
+draws, so the same seed numbers are new samples. The row stands in `signoff/pending`
+with its figure. This is the first recorded attempt on this netlist.
