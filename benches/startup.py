@@ -6,6 +6,8 @@ import random
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import simulate
@@ -17,10 +19,14 @@ EN_AT = 1e-9
 RAMP = 0.5e-9
 # A start counts as settled only where every net shows three settled periods after
 # it, so a run reads settles up to about its length less four periods (8 ns after
-# enable and 7 ns from a state at the 0.577 GHz of ss_hot). A later settle reads as
-# unsettled, never as met.
+# enable and 7 ns from a state at the 0.577 GHz of ss_hot, about four periods from a
+# state at every corner). A later settle reads as unsettled, never as met.
 STOP_ENABLE = 16e-9
 STOP_STATE = 14e-9
+# The states after the enable run get as many periods of its frequency as the fixed
+# lengths give at ss_hot, so a fast corner runs shorter but reads settles just as far.
+STATE_PERIODS = 8
+NAMED_PERIODS = 9
 SWING = 0.75
 WINDING_SPAN = 4e-9
 CORE = "xfix.xdut.xcore"
@@ -107,10 +113,11 @@ def one_start(where, name, mode, state, longest=None):
     nodes = [signal(vectors, net(node, flat)) for node in OUTER + LOOP[mode]] + [signal(vectors, tap) for tap in TAPS]
     settle = mesh.settle_time(time, nodes, vdd / 2, SWING * vdd, start)
     taps = nodes[-12:]
-    # Take the winding over the last four periods, or 4 ns where that is longer
+    # Take the winding over the last four periods, or 4 ns where that is longer and
+    # leaves the first third of the run out
+    edges = mesh.crossings(time, taps[0], vdd / 2, "rise")
     try:
-        edges = mesh.crossings(time, taps[0], vdd / 2, "rise")
-        span = max(WINDING_SPAN, 4 * float(edges[-1] - edges[-2])) if len(edges) > 1 else WINDING_SPAN
+        span = max(min(WINDING_SPAN, time[-1] / 3), 4 * float(edges[-1] - edges[-2])) if len(edges) > 1 else WINDING_SPAN
         lags = mesh.tap_lags(time, taps, vdd / 2, time[-1] - span, time[-1])
         is_wound = mesh.wound(lags)
     except ValueError as error:
@@ -118,8 +125,18 @@ def one_start(where, name, mode, state, longest=None):
         is_wound = False
     drop = vdd - float(signal(vectors, VDDM)[time > time[-1] - 3e-9].mean())
     good = is_wound and not math.isnan(settle)
+    period = float(np.median(np.diff(edges[-5:]))) if good else math.nan
     print(f"startup: {name}: settle {settle * 1e9:.2f} ns, wound {is_wound}, header drop {drop * 1e3:.1f} mV")
-    return (settle if good else math.nan), drop
+    return (settle if good else math.nan), drop, period
+
+
+def run_lengths(period):
+    """Lengths of the random and the named starts, from the period of the start from enable.
+
+    Without a settled start from enable the fixed lengths stand."""
+    if math.isnan(period):
+        return STOP_STATE, STOP_ENABLE
+    return STATE_PERIODS * period, NAMED_PERIODS * period
 
 
 def main():
@@ -131,17 +148,19 @@ def main():
         raise SystemExit(f"startup: unknown arguments {' '.join(sys.argv[1:])}")
     worst, named_worst, named_bad, drops = 0.0, 0.0, 0, []
     for mode in ("m3", "m5"):
-        settle, drop = one_start(where, f"enable_{mode}", mode, None)
+        settle, drop, period = one_start(where, f"enable_{mode}", mode, None)
         drops.append(drop)
         worst = math.nan if math.isnan(settle) or math.isnan(worst) else max(worst, settle)
         if enable_only:
             continue
+        random_stop, named_stop = run_lengths(period)
+        print(f"startup: {mode}: random starts run {random_stop * 1e9:.2f} ns, named states {named_stop * 1e9:.2f} ns")
         for seed in SEEDS:
-            settle, _ = one_start(where, f"random{seed}_{mode}", mode, random_state(seed, vdd))
+            settle, _, _ = one_start(where, f"random{seed}_{mode}", mode, random_state(seed, vdd), random_stop)
             worst = math.nan if math.isnan(settle) or math.isnan(worst) else max(worst, settle)
         for name, state in named_states(vdd).items():
             # The named states settle last, so they get the longer run
-            settle, _ = one_start(where, f"{name}_{mode}", mode, state, STOP_ENABLE)
+            settle, _, _ = one_start(where, f"{name}_{mode}", mode, state, named_stop)
             named_bad += math.isnan(settle)
             named_worst = math.nan if math.isnan(settle) or math.isnan(named_worst) else max(named_worst, settle)
     print(f"settle_ns = {worst * 1e9:.4f}")

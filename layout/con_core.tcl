@@ -4,8 +4,8 @@
 array set size {
     ring_p  {4.22 0.22}  ring_n  {1.15 0.22}
     chord_p {2.11 0.22}  chord_n {0.58 0.22}
-    link_p  {0.6 0.13}   link_n  {0.6 0.13}
-    buf1_p  {2.7 0.4}    buf1_n  {0.9 0.4}
+    link_p  {0.85 0.18}  link_n  {0.85 0.18}
+    buf1_p  {2.7 0.4}    buf1_n  {1.8 0.4}
     buf2_p  {2.4 0.13}   buf2_n  {1.5 0.13}
     loop_ps {0.45 1}     loop_p  {0.3 0.13}
     loop_n  {0.15 0.13}  loop_ns {0.15 1}

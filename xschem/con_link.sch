@@ -8,19 +8,19 @@ C {iopin.sym} -300 -200 0 0 {name=p1 lab=A}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=B}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=VDDM}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M2 l=0.18u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.204p as=0.204p pd=1.88u ps=1.88u}
+ad=0.289p as=0.289p pd=2.38u ps=2.38u}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=B}
 C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=A}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDDM}
 T {as the NMOS, passes the upper half} 60 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.18u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.204p as=0.204p pd=1.88u ps=1.88u}
+ad=0.289p as=0.289p pd=2.38u ps=2.38u}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=A}
 C {lab_pin.sym} 20 130 0 1 {name=l6 lab=B}
 C {lab_pin.sym} -20 100 0 0 {name=l7 lab=VDDM}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
-T {always on, twice the least that held every start at tt} 60 80 0 0 0.2 0.2 {}
+T {always on, twice the least W/L that held every start at tt, twice the area for matching} 60 80 0 0 0.2 0.2 {}

@@ -16,14 +16,14 @@ C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=mid}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=A}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
 T {P/N 3 at L 0.4 for equal edges} 60 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.4u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.4u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.306p as=0.306p pd=2.48u ps=2.48u}
+ad=0.612p as=0.612p pd=4.28u ps=4.28u}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=mid}
 C {lab_pin.sym} 20 130 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} -20 100 0 0 {name=l7 lab=A}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
-T {L 0.4 halves the spread of L and of its threshold, which set the rising-edge error} 60 80 0 0 0.2 0.2 {}
+T {L 0.4 and W 1.8, since its threshold spread sets the rising-edge error} 60 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.816p as=0.816p pd=5.48u ps=5.48u}
