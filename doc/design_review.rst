@@ -125,9 +125,9 @@ lists it.
        at 7.3 to 8.8 twelfths. Bench ``freq`` prints the gap from each change
        of s to the rise of t6 and t0 and from each change of s_half to the
        rise of t0 and t6 at every corner. On the extracted core, less the kit
-       flop's whole setup and hold window, the least margins are 62.1 ps for s
-       and 49.1 ps for s_half at ff_cold, 95.9 and 70.0 ps at tt, 133.9 and
-       87.5 ps at ss_hot, and 114.7 and 95.4 ps at ss_cold.
+       flop's whole setup and hold window, the least margins are 65.9 ps for s
+       and 76.6 ps for s_half at ff_cold, 101.1 and 109.2 ps at tt, 141.3 and
+       153.4 ps at ss_hot, and 121.1 and 131.9 ps at ss_cold.
    * - 14
      - The s_half flip-flops loaded t6 alone, making it 4 to 8 ps late.
      - moderate
@@ -173,8 +173,9 @@ lists it.
      - serious
      - The tap buffer and the mesh were resized with the current as a target
        of 1.8 mA. The drawn core carries more wire than estimated, so it runs
-       slower. The extracted core draws 1.832 mA at 0.917 GHz, which meets the
-       row but misses the 1.8 mA target (``doc/design_notes.md``).
+       slower. The extracted core draws 1.829 mA at 0.859 GHz after the phase
+       resizing of case 17, which meets the row but misses the 1.8 mA target
+       (``doc/design_notes.md``).
      - Row ``supply_current`` on the extracted core.
    * - 17
      - phase_m5 reached 4.21 deg at ss_cold (sample 7). The rising edges, set
@@ -182,7 +183,9 @@ lists it.
      - serious
      - First stage of the tap buffer at L 0.4 um (0.9/2.7 um), second stage
        1.5 times wider, mesh 4% narrower. The drawn core balances its nodes so
-       that the systematic step error stays within 1 deg.
+       that the systematic step error stays within 1 deg. New mismatch draws
+       later gave 4.16 deg in m3 at ss_cold, so the first stage's NMOS is now
+       1.8/0.4 um and the links 0.85/0.18 um, which gives at most 3.59 deg.
      - Rows ``phase_m3`` and ``phase_m5`` (12 seeds at every corner) on the
        extracted core, and row ``core_step`` of ``signoff/con_core.toml``
        with the planted fault ``n4_padded``.
@@ -192,7 +195,9 @@ lists it.
      - moderate
      - Capacitance-only extraction, so the node count stays. Each bench is
        timed on the extracted core. The run on the extracted core took 190 CPU
-       minutes with 8 jobs on 8 cores, so the budget is still missed.
+       minutes with 8 jobs on 8 cores, and the run after the phase resizing
+       234 CPU minutes, so the budget is still missed. The two reading
+       benches alone take about 100.
      - CPU times in ``doc/design_notes.md`` (Simulation cost).
    * - 19
      - The m3 phase window opened 5.0 ns after enable while the slowest start
@@ -216,7 +221,8 @@ lists it.
        devices at four times the gate area. The links carry 27 to 29% of the
        variance of the step error (about 0.55 deg rms a step). Larger links
        would cut the worst step by about 0.4 deg but slow the mesh by 4.8%,
-       so they were kept as they are.
+       so they were first kept. They now have twice the area, together with
+       the tap buffer's larger first NMOS (case 17).
      - Rows ``phase_m3`` and ``phase_m5``, and the run recorded in
        ``doc/design_notes.md``.
    * - 21
@@ -229,8 +235,8 @@ lists it.
      - serious
      - s is read for r of 0 to 4 and s_half for r of 5 to 11, which moves one
        twelfth of margin from s_half to s. Less the whole window, s keeps
-       95.9, 133.9, 114.7 and 62.1 ps and s_half 70.0, 87.5, 95.4 and 49.1 ps
-       (tt, ss_hot, ss_cold, ff_cold).
+       101.1, 141.3, 121.1 and 65.9 ps and s_half 109.2, 153.4, 131.9 and
+       76.6 ps (tt, ss_hot, ss_cold, ff_cold).
      - Bench ``ctrl``, with a case 5 ps inside and 5 ps outside each edge of
        the region at 2.3958 GHz, and the earliest and latest delays of each
        corner stepped across t11 and t0 and swept over a q period. Bench

@@ -125,11 +125,11 @@ module frecon_ctrl (
     endfunction
 
     // Pick the prescaler copy that is steady at fine phase r
-    // s changes 55 to 225 ps after t6 rises (r = 6) and s_half 103 to 330 ps after t0
+    // s changes 55 to 224 ps after t6 rises (r = 6) and s_half 131 to 388 ps after t0
     // rises (r = 0) over the four corners, from the extracted core's freq bench. s is
     // read for r of 0 to 4, so it changes at least a twelfth after its last read slot,
     // and s_half for r of 5 to 11. Less the capture flop's whole setup and hold window,
-    // s keeps 95.9, 133.9, 114.7 and 62.1 ps and s_half 70.0, 87.5, 95.4 and 49.1 ps
+    // s keeps 101.1, 141.3, 121.1 and 65.9 ps and s_half 109.2, 153.4, 131.9 and 76.6 ps
     // (tt, ss_hot, ss_cold, ff_cold).
     function automatic logic [1:0] prescaler_state(input logic [3:0] r, input logic [1:0] s,
                                                    input logic [1:0] h);

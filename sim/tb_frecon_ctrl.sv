@@ -550,35 +550,35 @@ module tb_frecon_ctrl;
         // over both modes, at the m3 frequency and mean duty. ss_cold has no Liberty of
         // its own, so it takes the slow corner's window.
         $display("region at the prescaler delays of each corner");
-        region("tt early",      0.91674, 0.51546,  82.99, 131.18, CQ_TT, WINDOW_TT, T11);
-        region("tt early",      0.91674, 0.51546,  82.99, 131.18, CQ_TT, WINDOW_TT, 1.0);
-        region("tt late",       0.91674, 0.51546, 136.43, 190.57, CQ_TT, WINDOW_TT, T11);
-        region("tt late",       0.91674, 0.51546, 136.43, 190.57, CQ_TT, WINDOW_TT, 1.0);
-        region("ss_hot early",  0.57658, 0.51453, 131.35, 204.29, CQ_SS, WINDOW_SS, T11);
-        region("ss_hot early",  0.57658, 0.51453, 131.35, 204.29, CQ_SS, WINDOW_SS, 1.0);
-        region("ss_hot late",   0.57658, 0.51453, 215.45, 296.89, CQ_SS, WINDOW_SS, T11);
-        region("ss_hot late",   0.57658, 0.51453, 215.45, 296.89, CQ_SS, WINDOW_SS, 1.0);
-        region("ss_cold early", 0.68367, 0.51990, 134.85, 208.33, CQ_SS, WINDOW_SS, T11);
-        region("ss_cold early", 0.68367, 0.51990, 134.85, 208.33, CQ_SS, WINDOW_SS, 1.0);
-        region("ss_cold late",  0.68367, 0.51990, 225.19, 301.29, CQ_SS, WINDOW_SS, T11);
-        region("ss_cold late",  0.68367, 0.51990, 225.19, 301.29, CQ_SS, WINDOW_SS, 1.0);
-        region("ff_cold early", 1.3645,  0.52061,  55.06,  88.01, CQ_FF, WINDOW_FF, T11);
-        region("ff_cold early", 1.3645,  0.52061,  55.06,  88.01, CQ_FF, WINDOW_FF, 1.0);
-        region("ff_cold late",  1.3645,  0.52061,  89.77, 127.59, CQ_FF, WINDOW_FF, T11);
-        region("ff_cold late",  1.3645,  0.52061,  89.77, 127.59, CQ_FF, WINDOW_FF, 1.0);
+        region("tt early",      0.85916, 0.54697,  82.10, 132.51, CQ_TT, WINDOW_TT, T11);
+        region("tt early",      0.85916, 0.54697,  82.10, 132.51, CQ_TT, WINDOW_TT, 1.0);
+        region("tt late",       0.85916, 0.54697, 135.85, 191.48, CQ_TT, WINDOW_TT, T11);
+        region("tt late",       0.85916, 0.54697, 135.85, 191.48, CQ_TT, WINDOW_TT, 1.0);
+        region("ss_hot early",  0.54211, 0.54837, 129.56, 206.22, CQ_SS, WINDOW_SS, T11);
+        region("ss_hot early",  0.54211, 0.54837, 129.56, 206.22, CQ_SS, WINDOW_SS, 1.0);
+        region("ss_hot late",   0.54211, 0.54837, 214.00, 298.94, CQ_SS, WINDOW_SS, T11);
+        region("ss_hot late",   0.54211, 0.54837, 214.00, 298.94, CQ_SS, WINDOW_SS, 1.0);
+        region("ss_cold early", 0.64317, 0.54619, 133.55, 208.95, CQ_SS, WINDOW_SS, T11);
+        region("ss_cold early", 0.64317, 0.54619, 133.55, 208.95, CQ_SS, WINDOW_SS, 1.0);
+        region("ss_cold late",  0.64317, 0.54619, 223.98, 302.15, CQ_SS, WINDOW_SS, T11);
+        region("ss_cold late",  0.64317, 0.54619, 223.98, 302.15, CQ_SS, WINDOW_SS, 1.0);
+        region("ff_cold early", 1.27695, 0.55345,  54.63,  88.74, CQ_FF, WINDOW_FF, T11);
+        region("ff_cold early", 1.27695, 0.55345,  54.63,  88.74, CQ_FF, WINDOW_FF, 1.0);
+        region("ff_cold late",  1.27695, 0.55345,  89.97, 128.32, CQ_FF, WINDOW_FF, T11);
+        region("ff_cold late",  1.27695, 0.55345,  89.97, 128.32, CQ_FF, WINDOW_FF, 1.0);
 
         // Sweep the whole q period at each corner's delays
         // The region cases step t_a only near t11 and t0, so these sweeps take it
         // across the whole q period in both modes.
         $display("sweeps at the prescaler delays of each corner");
-        sweep(0.91674, 0.51546,  82.99, 131.18, CQ_TT, WINDOW_TT, 0.0, 1'b0, 2'b00, 0);
-        sweep(0.91674, 0.51546, 136.43, 190.57, CQ_TT, WINDOW_TT, 0.0, 1'b1, 2'b10, 0);
-        sweep(0.57658, 0.51453, 131.35, 204.29, CQ_SS, WINDOW_SS, 0.0, 1'b0, 2'b11, 0);
-        sweep(0.57658, 0.51453, 215.45, 296.89, CQ_SS, WINDOW_SS, 0.0, 1'b1, 2'b01, 0);
-        sweep(0.68367, 0.51990, 134.85, 208.33, CQ_SS, WINDOW_SS, 0.0, 1'b0, 2'b10, 0);
-        sweep(0.68367, 0.51990, 225.19, 301.29, CQ_SS, WINDOW_SS, 0.0, 1'b1, 2'b00, 0);
-        sweep(1.3645,  0.52061,  55.06,  88.01, CQ_FF, WINDOW_FF, 0.0, 1'b0, 2'b01, 0);
-        sweep(1.3645,  0.52061,  89.77, 127.59, CQ_FF, WINDOW_FF, 0.0, 1'b1, 2'b11, 0);
+        sweep(0.85916, 0.54697,  82.10, 132.51, CQ_TT, WINDOW_TT, 0.0, 1'b0, 2'b00, 0);
+        sweep(0.85916, 0.54697, 135.85, 191.48, CQ_TT, WINDOW_TT, 0.0, 1'b1, 2'b10, 0);
+        sweep(0.54211, 0.54837, 129.56, 206.22, CQ_SS, WINDOW_SS, 0.0, 1'b0, 2'b11, 0);
+        sweep(0.54211, 0.54837, 214.00, 298.94, CQ_SS, WINDOW_SS, 0.0, 1'b1, 2'b01, 0);
+        sweep(0.64317, 0.54619, 133.55, 208.95, CQ_SS, WINDOW_SS, 0.0, 1'b0, 2'b10, 0);
+        sweep(0.64317, 0.54619, 223.98, 302.15, CQ_SS, WINDOW_SS, 0.0, 1'b1, 2'b00, 0);
+        sweep(1.27695, 0.55345,  54.63,  88.74, CQ_FF, WINDOW_FF, 0.0, 1'b0, 2'b01, 0);
+        sweep(1.27695, 0.55345,  89.97, 128.32, CQ_FF, WINDOW_FF, 0.0, 1'b1, 2'b11, 0);
 
         // Disturb readings
         $display("err cases");

@@ -34,7 +34,7 @@ The reported frequency is periods_x12 / (12 x 200 ns).
 ## Results
 
 Every figure comes from one whole sign-off run, `signoff run signoff/frecon.toml -j 8`
-(36.5 minutes of wall time, 229 CPU minutes), with `con_core` extracted from its layout
+(37.0 minutes of wall time, 234 CPU minutes), with `con_core` extracted from its layout
 (capacitance only). The header, prescaler, capture rank and wiring outside the core are
 schematics, so signoff's own table calls the analog figures "on the schematic". The
 model rows compare the model with those transistor runs, and the controller rows come
@@ -42,28 +42,28 @@ from Icarus and from the routed controller.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | margin | view |
 |---|---|---|---|---|---|---|---|
-| freq_m3 (GHz) | 0.5 to 3 | 0.917 | 0.577 | 0.684 | 1.365 | 15% | extracted core |
-| freq_m5 (GHz) | 0.5 to 3 | 0.915 | 0.576 | 0.682 | 1.362 | 15% | extracted core |
-| read_err_m3 (%) | at most 0.2 | 0.016 | 0.004 | 0.004 | 0.016 | 92% | extracted core, RTL co-simulated |
-| read_err_m5 (%) | at most 0.2 | 0.016 | 0.004 | 0.000 | 0.005 | 92% | extracted core, RTL co-simulated |
-| startup (ns) | at most 10 | 2.35 | 3.93 | 3.83 | 1.53 | 61% | extracted core |
-| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 2.52 | 75% | extracted core |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | 4.00 | 4.13 | 4.16 | 3.80 | missed by 0.16 deg | extracted core |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.43 | 3.72 | 3.91 | 3.21 | 2% | extracted core |
-| fast_slow (%) | at least 20 | 36.9 | | | | 84% | extracted core |
-| supply_current (mA) | at most 2 | 1.832 | | | | 8% | extracted core |
-| mode_gate_m3, m5 | at least 10 | 8.4e6, 4.0e7 | 6.8e5, 2.1e6 | 1.7e10, 3.0e11 | 4.5e7, 1.9e8 | large | extracted core |
-| model_m3 (%) | at most 2 | 0.061 | 0.031 | 0.064 | 0.074 | 96% | model against extracted core |
-| model_m5 (%) | at most 2 | 0.063 | 0.024 | 0.057 | 0.078 | 96% | model against extracted core |
+| freq_m3 (GHz) | 0.5 to 3 | 0.859 | 0.542 | 0.643 | 1.277 | 8% | extracted core |
+| freq_m5 (GHz) | 0.5 to 3 | 0.857 | 0.541 | 0.642 | 1.274 | 8% | extracted core |
+| read_err_m3 (%) | at most 0.2 | 0.001 | 0.004 | 0.024 | 0.008 | 88% | extracted core, RTL co-simulated |
+| read_err_m5 (%) | at most 0.2 | 0.006 | 0.003 | 0.029 | 0.000 | 85% | extracted core, RTL co-simulated |
+| startup (ns) | at most 10 | 2.52 | 4.06 | 4.09 | 1.65 | 59% | extracted core |
+| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 2.72 | 73% | extracted core |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 2.95 | 3.11 | 3.59 | 2.66 | 10% | extracted core |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 2.90 | 3.11 | 3.58 | 2.61 | 10% | extracted core |
+| fast_slow (%) | at least 20 | 36.2 | | | | 81% | extracted core |
+| supply_current (mA) | at most 2 | 1.829 | | | | 9% | extracted core |
+| mode_gate_m3, m5 | at least 10 | 7.5e6, 4.6e7 | 6.0e5, 2.2e6 | 1.5e10, 3.5e11 | 3.8e7, 2.1e8 | large | extracted core |
+| model_m3 (%) | at most 2 | 0.061 | 0.031 | 0.065 | 0.094 | 95% | model against extracted core |
+| model_m5 (%) | at most 2 | 0.066 | 0.027 | 0.061 | 0.082 | 96% | model against extracted core |
 | ctrl_bench, failures | 0 | 0 | | | | met | RTL in Icarus around the tap model |
 | ctrl_reset, unknown outputs | 0 | 0 | | | | met | RTL in Icarus |
 | flow_violations | 0 | 0 | | | | met | routed controller |
 | flow_setup_slack (ns) | at least 0 | 0.104 | | | | met | routed controller, slow and fast, 5% derate |
 | flow_hold_slack (ns) | at least 0 | 0.089 | | | | met | routed controller, slow and fast, 5% derate |
-| core_step (deg), con_core alone | at most 1 | 0.42 to 0.66 over the four corners | | | | 34% | extracted core (`signoff run signoff/con_core.toml`) |
+| core_step (deg), con_core alone | at most 1 | 0.42 to 0.65 over the four corners | | | | 35% | extracted core (`signoff run signoff/con_core.toml`) |
 
-The stretch rows (phase within 2 deg) are missed. phase_m3 misses its 4 deg at ss_cold
-(sample 1), ss_hot and by a hair at tt, and stands in `signoff/pending`. The three
+The stretch rows (phase within 2 deg) are missed, and every other row is met, so
+`signoff/pending` holds no row. The three
 planted faults of this configuration (crossed mode lines, a narrow header, the counter
 read in the wrong prescaler state) are caught, and the layout fault of con_core
 (n4 padded like the plain nodes) is caught by core_step.
@@ -127,11 +127,11 @@ The mesh with its mode gates and the 12 tap buffers (`con_core`) is drawn by one
 script, `layout/con_core.tcl` (`make layout`). Twelve identical sites sit on a square
 and are placed by quarter turns, so every tap buffer is the same distance from its
 node, and the node wires run in a helical channel inside the ring. The mode loop sits
-in two rows inside the triangle n0, n8, n4. The plain nodes carry 28.45 fF of wiring
+in two rows inside the triangle n0, n8, n4. The plain nodes carry 28.23 fF of wiring
 within 0.94 fF, n0 and n8 are 0.5 fF above them and n4 2.6 fF below, which keeps the
-systematic step error of the taps within 0.8 deg. `signoff run signoff/con_core.toml`
+systematic step error of the taps within 0.65 deg. `signoff run signoff/con_core.toml`
 gives zero DRC errors in the kit's deck, an LVS match and the row `core_step` on the
-core alone. The layout is 8763 um2.
+core alone. The layout is 8971 um2.
 
 ![con_core layout](doc/con_core_layout.png)
 
@@ -160,7 +160,7 @@ the kit's rules on it with `layout/kit_rules.py`: every N+ area outside a well w
 20 um of a substrate tie (LU.b), and the space beside wide metal lines. `make flow`
 runs the controller through the kit's OpenROAD flow to a routed layout under
 `build/flow/` and prints its violations and slack (about 5 CPU minutes). `make
-signoff` runs the whole sign-off (about 229 CPU minutes, 37 minutes on 8 cores), and `signoff run
+signoff` runs the whole sign-off (about 234 CPU minutes, 37 minutes on 8 cores), and `signoff run
 signoff/con_core.toml` signs off the drawn core alone. `make crossings` runs the
 shortest bench of each block at the crossings of the specification's ranges, outside
 CI. `.ci/run` is what CI runs.

@@ -66,7 +66,7 @@ reading takes 28 clk cycles from the start pulse to done.
 | supply VDD | 1.08 to 1.32 V |
 | temperature | -40 to 125 C |
 | clk | 100 MHz |
-| mesh frequency, every corner | 0.5 to 3 GHz (0.58 to 1.37 GHz at the sign-off corners) |
+| mesh frequency, every corner | 0.5 to 3 GHz (0.54 to 1.28 GHz at the sign-off corners) |
 | supply current at tt, 1.2 V, 27 C, m5 | at most 2 mA |
 
 The sign-off corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
@@ -88,14 +88,15 @@ read. In twelfths of a period at the mesh frequency f:
 
 At every sign-off corner the transistor delays lie inside the region. The margins in
 picoseconds are the least over both modes and both bits, less the window, from the freq
-bench on the extracted core:
+bench of the sign-off run in Results, on the extracted core. The taps run at a duty of
+about 55%, and the controller bench sweeps each corner's delays at that duty.
 
 | corner | f (GHz) | duty of t6 (%) | window w (ps) | s after r = 4 | s before r = 0 | s_half after r = 11 | s_half before r = 5 |
 |---|---|---|---|---|---|---|---|
-| tt | 0.917 | 51.5 | 78 | 95.9 | 331.0 | 70.0 | 169.1 |
-| ss_hot | 0.577 | 51.4 | 142 | 133.9 | 509.7 | 87.5 | 258.6 |
-| ss_cold | 0.684 | 52.0 | 142 | 114.7 | 364.2 | 95.4 | 137.1 |
-| ff_cold | 1.365 | 52.1 | 54 | 62.1 | 222.7 | 49.1 | 108.7 |
+| tt | 0.859 | 54.7 | 78 | 101.1 | 368.1 | 109.2 | 160.8 |
+| ss_hot | 0.542 | 54.8 | 142 | 141.3 | 566.3 | 153.4 | 238.4 |
+| ss_cold | 0.643 | 54.6 | 142 | 121.1 | 411.4 | 138.8 | 131.9 |
+| ff_cold | 1.277 | 55.3 | 54 | 65.9 | 247.6 | 76.6 | 102.1 |
 
 The controller bench covers each edge with cases 5 ps inside and outside at 2.4 GHz.
 At 2.4 GHz and 55% duty a d_h of 190 ps already breaks the last condition, and a
@@ -130,7 +131,7 @@ You can form the reading again from the chain with the decoding of steps 4 and 5
 ## Results
 
 Every figure comes from one whole sign-off run, `signoff run signoff/frecon.toml -j 8`
-(36.5 minutes of wall time, 229 CPU minutes), with `con_core` extracted from its layout
+(37.0 minutes of wall time, 234 CPU minutes), with `con_core` extracted from its layout
 (capacitance only). The header, prescaler, capture rank and wiring outside the core are
 schematics, so signoff's own table calls the analog figures "on the schematic". The
 model rows compare the model with those transistor runs, and the controller rows come
@@ -138,28 +139,28 @@ from Icarus and from the routed controller.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | margin | view |
 |---|---|---|---|---|---|---|---|
-| freq_m3 (GHz) | 0.5 to 3 | 0.917 | 0.577 | 0.684 | 1.365 | 15% | extracted core |
-| freq_m5 (GHz) | 0.5 to 3 | 0.915 | 0.576 | 0.682 | 1.362 | 15% | extracted core |
-| read_err_m3 (%) | at most 0.2 | 0.016 | 0.004 | 0.004 | 0.016 | 92% | extracted core, RTL co-simulated |
-| read_err_m5 (%) | at most 0.2 | 0.016 | 0.004 | 0.000 | 0.005 | 92% | extracted core, RTL co-simulated |
-| startup (ns) | at most 10 | 2.35 | 3.93 | 3.83 | 1.53 | 61% | extracted core |
-| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 2.52 | 75% | extracted core |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | 4.00 | 4.13 | 4.16 | 3.80 | missed by 0.16 deg | extracted core |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.43 | 3.72 | 3.91 | 3.21 | 2% | extracted core |
-| fast_slow (%) | at least 20 | 36.9 | | | | 84% | extracted core |
-| supply_current (mA) | at most 2 | 1.832 | | | | 8% | extracted core |
-| mode_gate_m3, m5 | at least 10 | 8.4e6, 4.0e7 | 6.8e5, 2.1e6 | 1.7e10, 3.0e11 | 4.5e7, 1.9e8 | large | extracted core |
-| model_m3 (%) | at most 2 | 0.061 | 0.031 | 0.064 | 0.074 | 96% | model against extracted core |
-| model_m5 (%) | at most 2 | 0.063 | 0.024 | 0.057 | 0.078 | 96% | model against extracted core |
+| freq_m3 (GHz) | 0.5 to 3 | 0.859 | 0.542 | 0.643 | 1.277 | 8% | extracted core |
+| freq_m5 (GHz) | 0.5 to 3 | 0.857 | 0.541 | 0.642 | 1.274 | 8% | extracted core |
+| read_err_m3 (%) | at most 0.2 | 0.001 | 0.004 | 0.024 | 0.008 | 88% | extracted core, RTL co-simulated |
+| read_err_m5 (%) | at most 0.2 | 0.006 | 0.003 | 0.029 | 0.000 | 85% | extracted core, RTL co-simulated |
+| startup (ns) | at most 10 | 2.52 | 4.06 | 4.09 | 1.65 | 59% | extracted core |
+| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 2.72 | 73% | extracted core |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 2.95 | 3.11 | 3.59 | 2.66 | 10% | extracted core |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 2.90 | 3.11 | 3.58 | 2.61 | 10% | extracted core |
+| fast_slow (%) | at least 20 | 36.2 | | | | 81% | extracted core |
+| supply_current (mA) | at most 2 | 1.829 | | | | 9% | extracted core |
+| mode_gate_m3, m5 | at least 10 | 7.5e6, 4.6e7 | 6.0e5, 2.2e6 | 1.5e10, 3.5e11 | 3.8e7, 2.1e8 | large | extracted core |
+| model_m3 (%) | at most 2 | 0.061 | 0.031 | 0.065 | 0.094 | 95% | model against extracted core |
+| model_m5 (%) | at most 2 | 0.066 | 0.027 | 0.061 | 0.082 | 96% | model against extracted core |
 | ctrl_bench, failures | 0 | 0 | | | | met | RTL in Icarus around the tap model |
 | ctrl_reset, unknown outputs | 0 | 0 | | | | met | RTL in Icarus |
 | flow_violations | 0 | 0 | | | | met | routed controller |
 | flow_setup_slack (ns) | at least 0 | 0.104 | | | | met | routed controller, slow and fast, 5% derate |
 | flow_hold_slack (ns) | at least 0 | 0.089 | | | | met | routed controller, slow and fast, 5% derate |
-| core_step (deg), con_core alone | at most 1 | 0.42 to 0.66 over the four corners | | | | 34% | extracted core (`signoff run signoff/con_core.toml`) |
+| core_step (deg), con_core alone | at most 1 | 0.42 to 0.65 over the four corners | | | | 35% | extracted core (`signoff run signoff/con_core.toml`) |
 
-The stretch rows (phase within 2 deg) are missed. phase_m3 misses its 4 deg at ss_cold
-(sample 1), ss_hot and by a hair at tt, and stands in `signoff/pending`. The three
+The stretch rows (phase within 2 deg) are missed, and every other row is met, so
+`signoff/pending` holds no row. The three
 planted faults of this configuration (crossed mode lines, a narrow header, the counter
 read in the wrong prescaler state) are caught, and the layout fault of con_core
 (n4 padded like the plain nodes) is caught by core_step.
@@ -180,7 +181,7 @@ in its caption, and from the model's fitted parameters.
 ## Layout
 
 The mesh with its mode gates and the 12 tap buffers (`con_core`) is drawn in one
-Magic script and takes 8763 um2. Its node nets carry 28.45 fF of wiring each within
+Magic script and takes 8971 um2. Its node nets carry 28.23 fF of wiring each within
 0.94 fF, n0 and n8 0.5 fF more and n4 2.6 fF less, which keeps the systematic step of
-the taps within 0.66 deg. The controller is a separate block of 265.6 by 265.6 um
+the taps within 0.65 deg. The controller is a separate block of 265.6 by 265.6 um
 from the kit's stock OpenROAD flow.

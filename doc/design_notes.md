@@ -22,7 +22,7 @@ both modes, and the three-phase and mid-rail starts did the same. Ring to chord 
 ratios from 1.5 to 3, at L 0.22 and 0.13 um, all kept the lock. In a linear view the
 drive into a node in that state is still 0.63 of the wanted state's at a ratio of 2,
 and a CMOS node has gain to spare for both. Each node is now tied to the node five
-sites on by an always-on pass pair (`con_link`, NMOS and PMOS 0.6/0.13 um). In the
+sites on by an always-on pass pair (`con_link`, NMOS and PMOS 0.6/0.13 um, now 0.85/0.18 um for matching). In the
 wound state such nodes are 30 deg apart, in the three-phase state 120 deg, and in
 the static states they sit at different levels, so the links load every unwanted
 state about 3.3 times as hard as the wanted one. All 24 starts of each mode then
@@ -366,13 +366,16 @@ Liberty of its own, so it takes the slow window.
 
 | corner | f m3 (GHz) | t6 duty (%) | s after t6 rises (ps) | s_half after t6 falls (ps) | window (ps) | s after t11 | s before t0 | s_half after t0 | s_half before t11 | s_half at t11 (twelfths) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.917 | 51.5 | 83 to 136 | 131 to 191 | 78 | 95.9 | 331.0 | 70.0 | 169.1 | 3.14 |
-| ss_hot | 0.577 | 51.4 | 131 to 215 | 204 to 297 | 142 | 133.9 | 509.7 | 87.5 | 258.6 | 3.21 |
-| ss_cold | 0.684 | 52.0 | 135 to 225 | 208 to 301 | 142 | 114.7 | 364.2 | 95.4 | 137.1 | 3.88 |
-| ff_cold | 1.365 | 52.1 | 55 to 90 | 88 to 128 | 54 | 62.1 | 222.7 | 49.1 | 108.7 | 3.22 |
+| tt | 0.859 | 54.7 | 82 to 136 | 133 to 191 | 78 | 101.1 | 368.1 | 109.2 | 160.8 | 3.34 |
+| ss_hot | 0.542 | 54.8 | 130 to 214 | 206 to 299 | 142 | 141.3 | 566.3 | 153.4 | 238.4 | 3.45 |
+| ss_cold | 0.643 | 54.6 | 134 to 224 | 209 to 302 | 142 | 121.1 | 411.4 | 138.8 | 131.9 | 3.98 |
+| ff_cold | 1.277 | 55.3 | 55 to 90 | 89 to 128 | 54 | 65.9 | 247.6 | 76.6 | 102.1 | 3.44 |
 
-The least margin at every corner is now that of s_half after t0, which the split does
-not move, and the smallest is 49.1 ps at ff_cold. The delays are the earliest and
+The table is from the drawn core after the tap buffer's first NMOS was doubled (see
+Phase spread), which moved the duty of the taps from about 52% to 55%, so s_half now
+changes later against t0. The least margin at every corner is that of s after t11, and
+the smallest is 65.9 ps at ff_cold. Before that change s_half after t0 was the least,
+49.1 ps at ff_cold. The delays are the earliest and
 latest change over both bits and both modes, taken back from the gaps that the freq
 bench prints (s_after_ps, s_before_ps, h_after_ps and h_before_ps). Note that the freq
 bench still times its gaps against t6 and t0, so you add a twelfth to s_after_ps and
@@ -609,6 +612,21 @@ minutes at ss_hot) but moved the mesh frequency by 0.18% and the reading error f
 to matter. On a machine of 2 cores the sign-off run would take about 95 to 110 minutes
 of CI's 120, with the model, the controller bench and the flow still to come.
 
+**Start-up runs sized by the mesh period.** The random and named starts now run for 8
+and 9 periods of the start from enable of the same corner and mode, which is about
+their old fixed length at ss_hot and less at the faster corners (6.3 and 7.1 ns at
+ff_cold, 9.4 and 10.5 ns at tt). A start still counts as settled only with three
+settled periods after it, so a late settle reads as unsettled. The whole sign-off run
+after the tap buffer's first NMOS and the links were resized (`time signoff run
+signoff/frecon.toml -j 8`, eight jobs on eight cores) took 37.0 minutes of wall time and
+234 CPU minutes. From the times of its run folders the start-up bench took 55 minutes
+(ff_cold 12.3 against 19.0 before), the readings 50 minutes each, the model 7.8 and
+freq 6.6. The slower mesh lengthened the ss_hot starts to 14.8 ns, and the readings took about
+7 minutes more than in the run before, so the total did not fall. The plan's 170 CPU minutes stays missed: the
+two reading benches alone take about 100 minutes, because each simulates the
+architecture's 200 ns window with the whole capture rank at transistor level at a 10 ps
+step. On a machine of 2 cores the sign-off run would take about two hours, at CI's limit.
+
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at corners that the
@@ -781,7 +799,7 @@ The fault is caught on model_m5 at tt, ss_hot and ss_cold, with most margin at
 ss_cold. At tt and ss_hot the margin is below 0.1%, so a change of the mesh's
 current can move those two corners back under the row.
 
-## After the last merge
+## Phase spread
 
 **phase_m3 missed 4 deg after x4 was widened.** The whole sign-off run after x4 got
 its own leaf cell (`signoff run signoff/frecon.toml -j 8`, 36.5 minutes, 229 CPU
@@ -789,5 +807,54 @@ minutes) gave phase_m3 at most 4.16 deg (ss_cold, sample 1) and phase_m5 3.91 de
 `signoff sim signoff/frecon.toml phase --corner ss_cold --samples 2` gave 3.00 and
 3.29 deg on the netlist before the change and 4.16 and 2.60 deg after it, while both
 gave 0.53 and 0.57 deg with no mismatch. The new cell changes the devices' mismatch
-draws, so the same seed numbers are new samples. The row stands in `signoff/pending`
-with its figure. This is the first recorded attempt on this netlist.
+draws, so the same seed numbers are new samples. Sample 3 gave 4.08 deg as well, so
+the row had no margin against a new set of draws, and the spread itself had to shrink.
+
+**The tap buffer's first NMOS and the links carried most of the spread.** The phase
+deck of ss_cold was run outside signoff on the extracted core of that run, with the
+kit's mismatch kept on one group of devices at a time (`mm_ok=0` on all others) and
+seeds 1 to 8. The table gives the rms error of the 12 tap phases on the rising edge
+in m3, and each group's share of the variance after the 0.149 deg of the circuit
+without mismatch is taken out. With every device drawn, the 12 seeds of the sign-off
+run gave 0.889 deg rms.
+
+| devices with mismatch | tap error, rms (deg) | share of the variance |
+|---|---|---|
+| tap buffer, first stage (NMOS 0.9/0.4, PMOS 2.7/0.4 um) | 0.487 | 34% |
+| links (0.6/0.13 um) | 0.400 | 22% |
+| tap buffer, second stage (1.5/0.13, 2.4/0.13 um) | 0.372 | 18% |
+| ring inverters | 0.330 | 14% |
+| chord inverters | 0.327 | 13% |
+| mode loop, header, prescaler, copies and capture rank | 0.146 | none |
+
+The NMOS has the kit's larger threshold spread (3.9 against 2.2 mV um) and pulls the
+first stage down on the tap's rising edge, so it dominates its stage. Three resizings
+were then tried on the same extracted netlist with the device sizes edited, which
+keeps the draws of every device, so the samples pair one to one (12 seeds at ss_cold).
+
+| resizing | tap error, rms (deg) | worst step m3, m5 (deg) | f m3 at ss_cold (GHz) |
+|---|---|---|---|
+| none | 0.889 | 4.16, 3.91 | 0.682 |
+| first NMOS 1.8/0.4 um, links 0.85/0.18 um | 0.664 | 2.65, 2.62 | 0.645 |
+| second stage 2.3/0.2 and 3.7/0.2 um, links 0.85/0.18 um | 0.813 | 3.01, 3.07 | 0.680 |
+| both | 0.593 | 2.43, 2.37 | 0.648 |
+
+The first keeps the second stage, the least current and the shortest site, and is the
+one drawn. The links keep their W/L, so they hold the wanted winding as hard as before.
+The larger input slows the mesh by 5.5%. The site grew by 0.55 um and the core to
+8971 um2, and `signoff run signoff/con_core.toml` passed with core_step 0.42 to 0.65
+deg. The node wiring of that extraction is 28.71, 28.42, 28.55, 27.97, 25.61, 28.38,
+27.80, 27.96, 28.76, 28.06, 28.20 and 28.74 fF (n0 to n11), about 0.2 fF below the
+table of the drawn core. On the drawn core `signoff sim signoff/frecon.toml phase
+--corner ss_cold` gave at most 3.59 deg (sample 10) in both modes and 0.72 deg rms,
+again with new draws, and `freq` at ss_hot 0.542 GHz, `supply` at tt 1.829 mA.
+
+The whole sign-off run after the resizing (`signoff run signoff/frecon.toml -j 8`,
+extracted core) met phase_m3 with at most 3.59 deg and phase_m5 with 3.58 deg, both at
+ss_cold sample 10, and 2.95, 3.11 and 2.66 deg (m3) at tt, ss_hot and ff_cold. The
+slower mesh runs at 0.859 GHz at tt and 0.541 GHz at ss_hot (m5), draws 1.829 mA at
+tt, and the taps' duty rose from about 52% to 55% (see the controller's read region).
+The tables of the sections Crossings, Tap buffer delay and Model come from the core
+before this resizing and were not run again, apart from the model bench of the whole
+run, whose errors stay within 0.094%.
+
