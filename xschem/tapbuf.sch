@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=mid}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=A}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
-T {P/N 3 at L 0.4 for equal edges} 60 -120 0 0 0.2 0.2 {}
+T {L 0.4; against the 1.8 um NMOS the taps run at about 55% duty} 60 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.4u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.612p as=0.612p pd=4.28u ps=4.28u}
