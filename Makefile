@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl layout rules test reading plots signoff crossings flow clean
+.PHONY: all setup netlists rtl layout rules test reading plots signoff crossings flow clean yield
 
 all: netlists rtl layout
 
@@ -31,10 +31,36 @@ build/xschem/%.spice: xschem/%.sch
 
 # Draw con_core and write its GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/con_core.gds
+layout: build/layout/con_core.gds build/layout/tspc_clkin.gds build/layout/tspc_div4.gds build/layout/hdr.gds \
+  build/layout/frecon_grid.gds build/layout/psw.gds build/layout/frecon_analog.gds
 
-build/layout/con_core.gds: layout/con_core.tcl
+build/layout/con_core.gds: layout/con_core.tcl layout/paint.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/con_core.tcl
+	@test -s $@
+
+# Draw the mesh supply header
+build/layout/hdr.gds: layout/hdr.tcl layout/paint.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hdr.tcl
+	@test -s $@
+
+# Draw the supply grid with the header and the decoupling
+build/layout/frecon_grid.gds: layout/grid.tcl layout/paint.tcl build/layout/hdr.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/grid.tcl
+	@test -s $@
+
+# Draw the prescaler and its clock-input copy, both from one script
+build/layout/tspc_clkin.gds build/layout/tspc_div4.gds &: layout/tspc.tcl layout/paint.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tspc.tcl
+	@test -s build/layout/tspc_clkin.gds && test -s build/layout/tspc_div4.gds
+
+build/layout/frecon_analog.gds: layout/frecon_analog.tcl layout/paint.tcl build/layout/con_core.gds build/layout/tspc_div4.gds build/layout/psw.gds \
+  build/layout/frecon_grid.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frecon_analog.tcl
+	@test -s $@
+
+# Draw the prescaler's supply switch
+build/layout/psw.gds: layout/psw.tcl layout/paint.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/psw.tcl
 	@test -s $@
 
 rtl: build/sim/ctrl.vvp
@@ -78,9 +104,26 @@ crossings: all
 	  signoff sim benches/crossings.toml $$bench --samples 0 -j 4 > build/crossings/$$bench.log 2>&1 || status=1; \
 	  cat build/crossings/$$bench.log; done; exit $$status
 
+# Run the phase bench at one corner over many fixed mismatch seeds and give the spread
+# of each mode, outside CI. signoff sim exits non-zero when any sample misses its row,
+# which this run expects, so the verdict is that of meas/yield.py, which fails on a
+# missing or unparsed sample.
+YIELD_CORNER ?= ss_cold
+YIELD_SAMPLES ?= 300
+YIELD_JOBS ?= 4
+YIELD_OUT ?= build/signoff/yield
+yield: all
+	@mkdir -p build
+	@echo "yield: signoff sim phase at $(YIELD_CORNER), $(YIELD_SAMPLES) samples, $(YIELD_JOBS) jobs, into $(YIELD_OUT)"
+	@signoff sim signoff/frecon.toml phase --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) \
+	  --out $(YIELD_OUT) > build/yield.log 2>&1; status=$$?; cat build/yield.log; \
+	  echo "yield: signoff sim exited with status $$status"
+	$(PYTHON) meas/yield.py $(YIELD_OUT) --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES)
+
 clean:
 	rm -rf build
 
-# Measure LU.b and the wide-metal spacing on the drawn core
+# Measure LU.b and the wide-metal spacing on the drawn core and on the whole part
 rules: layout
 	$(PYTHON) layout/kit_rules.py --need LU.b build/layout/con_core.gds con_core
+	$(PYTHON) layout/kit_rules.py --need LU.b build/layout/frecon_analog.gds frecon_analog

@@ -24,13 +24,13 @@ vmode mode_src 0 pwl(0 0 {m5} 0 {m5_edge} {vdd})
 rmode mode_src mode_in 200
 vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk clk_src clk 50
-xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 analog_fixture
+{fixture}
 .tran 10p 40n
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(t0)
+wrdata {name}.dat v({tap})
 .endc
 """
 
@@ -49,10 +49,10 @@ def swapped(header, process):
 def frequencies(where, process):
     name = f"fastslow_{process}"
     vdd = where["vdd"]
-    body = BODY.format(root=simulate.ROOT, vdd=vdd, m5=M5_AT, m5_edge=M5_AT + 50e-12, name=name)
+    body = BODY.format(root=simulate.ROOT, fixture=simulate.FIXTURE, tap=simulate.net(where, "t0"), vdd=vdd, m5=M5_AT, m5_edge=M5_AT + 50e-12, name=name)
     simulate.run(simulate.deck(where, name, body, swapped(simulate.header_text(where), process)))
     time, vectors = read_wrdata(where["dir"] / f"{name}.dat")
-    tap = signal(vectors, "t0")
+    tap = signal(vectors, simulate.net(where, "t0"))
     found = (mesh.frequency(time, tap, vdd / 2, SETTLE, M5_AT), mesh.frequency(time, tap, vdd / 2, M5_AT + SETTLE, time[-1]))
     print(f"fastslow: {process}: m3 {found[0] / 1e9:.4f} GHz, m5 {found[1] / 1e9:.4f} GHz")
     return found

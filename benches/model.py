@@ -32,10 +32,8 @@ RING_LENGTH = "0.22u"
 DEVICE_VDS = 0.05
 TEMPERATURE_STEP = 20.0
 
-HEADER_CURRENT = "@n.xfix.xdut.xhdr.xmp1.nsg13_lv_pmos[ids]"
-VDDM = "v(xfix.xdut.vddm)"
-TAPS = [f"v(t{k})" for k in range(12)]
-PRESCALER = ["v(s0)", "v(s1)", "v(h0)", "v(h1)"]
+TAPS = [f"t{k}" for k in range(12)]
+PRESCALER = ["s0", "s1", "h0", "h1"]
 
 TRANSIENT = """
 .include "{root}/benches/fixture.spice"
@@ -46,7 +44,7 @@ vmode mode_src 0 pwl(0 0 {m5} 0 {m5_edge} {vdd})
 rmode mode_src mode_in 200
 vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk clk_src clk 50
-xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 analog_fixture
+{fixture}
 .tran 10p {stop}
 .control
 set num_threads=1
@@ -136,13 +134,15 @@ def transient(where, name, vdd):
 def measure(where, name, vdd, stretch):
     """Measure both modes of the macro at one supply."""
     m3_window, m5_at, m5_window = windows(stretch)
-    vectors = " ".join(TAPS + PRESCALER + [VDDM, HEADER_CURRENT])
-    body = TRANSIENT.format(root=simulate.ROOT, vdd=f"{vdd:.6g}", m5=m5_at, m5_edge=m5_at + 50e-12,
+    nets = {name: simulate.net(where, name) for name in TAPS + PRESCALER + ["vddm"]}
+    header = [f"@n.{path}[ids]" for path in simulate.switch_devices(where, "xhdr", "hdr", "vddm")]
+    vectors = " ".join([f"v({path})" for path in nets.values()] + header)
+    body = TRANSIENT.format(root=simulate.ROOT, fixture=simulate.FIXTURE, vdd=f"{vdd:.6g}", m5=m5_at, m5_edge=m5_at + 50e-12,
                             stop=m5_window[1], vectors=vectors, name=name)
     print(f"model: {name}: macro at {vdd:.4f} V, m3 then m5 from {m5_at * 1e9:.1f} ns")
     simulate.run(simulate.deck(where, name, body))
     time, data = read_wrdata(where["dir"] / f"{name}.dat")
-    taps = [signal(data, f"t{k}") for k in range(12)]
+    taps = [signal(data, nets[tap]) for tap in TAPS]
     level = vdd / 2
     found = {}
     for mode, (start, stop) in (("m3", m3_window), ("m5", m5_window)):
@@ -150,12 +150,12 @@ def measure(where, name, vdd, stretch):
         lags = mesh.relative(mesh.tap_lags(time, taps, level, start, stop))
         t6_rise = mesh.crossings(time, taps[6], level, "rise", start, stop)
         t6_fall = mesh.crossings(time, taps[6], level, "fall", start, stop)
-        s_changes = prescaler.changes(time, [signal(data, "s0"), signal(data, "s1")], level, start, stop)
-        h_changes = prescaler.changes(time, [signal(data, "h0"), signal(data, "h1")], level, start, stop)
+        s_changes = prescaler.changes(time, [signal(data, nets["s0"]), signal(data, nets["s1"])], level, start, stop)
+        h_changes = prescaler.changes(time, [signal(data, nets["h0"]), signal(data, nets["h1"])], level, start, stop)
         found[mode] = {
             "freq": freq,
-            "vddm": fit.average(time, data[VDDM], first, last),
-            "current": abs(fit.average(time, data[HEADER_CURRENT.lower()], first, last)),
+            "vddm": fit.average(time, signal(data, nets["vddm"]), first, last),
+            "current": sum(abs(fit.average(time, data[probe.lower()], first, last)) for probe in header),
             "lags": lags,
             "duty": sum(fit.duty(time, tap, level, start, stop) for tap in taps) / len(taps),
             "delay_s": fit.delays(s_changes, t6_rise),

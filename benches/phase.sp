@@ -15,13 +15,16 @@ rmode mode_src mode_in 200
 vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk clk_src clk 50
 
-xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 analog_fixture
+xfix en mode_in clk vdd vdd 0 analog_fixture
 
+* Solve with KLU, which takes the same time points as the default solver and
+* factors the matrix faster
+.option klu
 .tran 10p {t_stop}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata phase.dat v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11)
+wrdata phase.dat v(xfix.xdut.t0) v(xfix.xdut.t1) v(xfix.xdut.t2) v(xfix.xdut.t3) v(xfix.xdut.t4) v(xfix.xdut.t5) v(xfix.xdut.t6) v(xfix.xdut.t7) v(xfix.xdut.t8) v(xfix.xdut.t9) v(xfix.xdut.t10) v(xfix.xdut.t11)
 .endc
 .end

@@ -23,7 +23,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, vectors = read_wrdata(folder / "phase.dat")
-    taps = [signal(vectors, f"t{k}") for k in range(mesh.TAPS)]
+    taps = [signal(vectors, f"xfix.xdut.t{k}") for k in range(mesh.TAPS)]
     for mode, start, stop in (("m3", EN_AT + START_SETTLE, M5_AT), ("m5", M5_AT + MODE_SETTLE, time[-1])):
         print(f"phase: mode {mode}, whole periods from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
         fundamental = mesh.tap_lags(time, taps, vdd / 2, start, stop, "fundamental")

@@ -66,7 +66,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 {run}
-wrdata {name}.dat v(xdut.t0) v(xdut.s1) v(xdut.window) v(clk) v(done) v(err) {bits}
+wrdata {name}.dat v(xdut.xanalog.t0) v(xdut.xanalog.s1) v(xdut.window) v(clk) v(done) v(err) {bits}
 .endc
 """
 
@@ -160,7 +160,7 @@ def main():
     if where["process"] == "tt":
         print(f"reading {mode}: first run to {(t_a + PRE_AFTER) * 1e9:.0f} ns with clk undelayed")
         time, vectors = whole_run(where, "first", mode, 0.0, t_a + PRE_AFTER)
-        shift = clock_shift(mesh.crossings(time, signal(vectors, "xdut.s1"), vdd / 2, "rise"), t_a)
+        shift = clock_shift(mesh.crossings(time, signal(vectors, "xdut.xanalog.s1"), vdd / 2, "rise"), t_a)
     print(f"reading {mode}: clk delayed by {shift * 1e9:.4f} ns")
 
     # Run the whole macro
@@ -179,7 +179,7 @@ def main():
     if abs(start - (t_a + shift)) > 1e-9 or abs(stop - start - WINDOW_EDGES * CLK_PERIOD) > 1e-9:
         raise simulate.SimulationError(f"the window ran from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
                                        f"not from clk edge {EDGE_A} for {WINDOW_EDGES} periods")
-    q_edges = mesh.crossings(time, signal(vectors, "xdut.s1"), vdd / 2, "rise", start)
+    q_edges = mesh.crossings(time, signal(vectors, "xdut.xanalog.s1"), vdd / 2, "rise", start)
     lead = q_edges[0] - start
     print(f"reading {mode}: window {start * 1e9:.3f} to {stop * 1e9:.3f} ns, next q edge {lead * 1e12:.1f} ps after it opens")
     if where["process"] == "tt" and not 0 < lead <= LEAD_MAX:
@@ -193,7 +193,7 @@ def main():
         raise simulate.SimulationError("the reading did not end with done high and err low")
     periods = reading.word([signal(vectors, f"p{n}")[-1] for n in range(16)], vdd / 2)
     reported = reading.reported_frequency(periods, WINDOW_EDGES * CLK_PERIOD)
-    measured = mesh.frequency(time, signal(vectors, "xdut.t0"), vdd / 2, start, stop)
+    measured = mesh.frequency(time, signal(vectors, "xdut.xanalog.t0"), vdd / 2, start, stop)
     print(f"reading {mode}: periods_x12 {periods}, reported {reported / 1e9:.5f} GHz, transient {measured / 1e9:.5f} GHz")
     print(f"q_lead_ps = {lead * 1e12:.2f}")
     print(f"periods_x12 = {periods}")

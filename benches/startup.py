@@ -29,9 +29,6 @@ STATE_PERIODS = 8
 NAMED_PERIODS = 9
 SWING = 0.75
 WINDING_SPAN = 4e-9
-CORE = "xfix.xdut.xcore"
-MESH = f"{CORE}.xmesh"
-VDDM = "xfix.xdut.vddm"
 OUTER = [f"n{k}" for k in range(12)]
 INNER = ["p1", "p2", "l3", "l5"]
 # The inner nodes in each mode's loop. The other branch is an idle load behind an open
@@ -49,7 +46,7 @@ vmode mode_src 0 {mode}
 rmode mode_src mode_in 200
 vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk clk_src clk 50
-xfix en mode_in clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 vdd 0 analog_fixture
+{fixture}
 {ic}
 .tran 20p {stop}{uic}
 .control
@@ -61,14 +58,14 @@ wrdata {name}.dat {vectors}
 """
 
 
-def net(node, flat=False):
-    """The full name of a mesh net: outer nodes are nets of the core, the rest of the mesh.
-
-    An extracted core is flat, and its inner mesh nets keep their schematic path with
-    underscores."""
+def net(where, node):
+    """The probe name of a tap, VDDM or a mesh net: outer nodes are nets of the core, the
+    rest of the mesh."""
     if node in OUTER:
-        return f"{CORE}.{node}"
-    return f"{CORE}.xmesh_{node}" if flat else f"{MESH}.{node}"
+        return simulate.net(where, f"xcore.{node}")
+    if node in INNER:
+        return simulate.net(where, f"xcore.xmesh.{node}")
+    return simulate.net(where, node)
 
 
 def named_states(vdd):
@@ -84,15 +81,14 @@ def random_state(seed, vdd):
     return {node: round(draw.uniform(0, vdd), 4) for node in OUTER + INNER}
 
 
-def ic_lines(state, vdd, flat):
-    lines = [f".ic v({VDDM})={vdd}"]
-    lines += [f".ic v({net(node, flat)})={volts}" for node, volts in state.items()]
+def ic_lines(where, state, vdd):
+    lines = [f".ic v({net(where, 'vddm')})={vdd}"]
+    lines += [f".ic v({net(where, node)})={volts}" for node, volts in state.items()]
     return "\n".join(lines)
 
 
 def one_start(where, name, mode, state, longest=None):
     vdd = where["vdd"]
-    flat = simulate.core_is_flat(simulate.core_text(where))
     level = f"{vdd}" if mode == "m5" else "0"
     # Ramp the supply before enable, as the deck benches do, because a steady supply
     # gave no operating point at ss_cold
@@ -100,17 +96,17 @@ def one_start(where, name, mode, state, longest=None):
         en, ic, stop, start = f"pwl(0 0 {EN_AT} 0 {EN_AT + 50e-12} {vdd})", "", STOP_ENABLE, EN_AT
         supply = f"pwl(0 0 {RAMP} {vdd})"
     else:
-        en, ic, stop, start = f"dc {vdd}", ic_lines(state, vdd, flat), STOP_STATE, 0.0
+        en, ic, stop, start = f"dc {vdd}", ic_lines(where, state, vdd), STOP_STATE, 0.0
         supply = f"dc {vdd}"
     stop = longest or stop
-    probes = [f"v({net(node, flat)})" for node in OUTER + INNER] + [f"v({tap})" for tap in TAPS] + [f"v({VDDM})"]
+    probes = [f"v({net(where, node)})" for node in OUTER + INNER + TAPS + ["vddm"]]
     # Start the given states from their .ic values with no operating point, which at
     # ss_cold failed to converge from some states. Nets not named start at 0 V.
-    body = FIXTURE.format(root=simulate.ROOT, vdd=vdd, supply=supply, en=en, mode=f"dc {level}", ic=ic, stop=stop, name=name,
+    body = FIXTURE.format(root=simulate.ROOT, fixture=simulate.FIXTURE, vdd=vdd, supply=supply, en=en, mode=f"dc {level}", ic=ic, stop=stop, name=name,
                           vectors=" ".join(probes), uic="" if state is None else " uic")
     simulate.run(simulate.deck(where, name, body))
     time, vectors = read_wrdata(where["dir"] / f"{name}.dat")
-    nodes = [signal(vectors, net(node, flat)) for node in OUTER + LOOP[mode]] + [signal(vectors, tap) for tap in TAPS]
+    nodes = [signal(vectors, net(where, node)) for node in OUTER + LOOP[mode] + TAPS]
     settle = mesh.settle_time(time, nodes, vdd / 2, SWING * vdd, start)
     taps = nodes[-12:]
     # Take the winding over the last four periods, or 4 ns where that is longer and
@@ -123,7 +119,7 @@ def one_start(where, name, mode, state, longest=None):
     except ValueError as error:
         print(f"startup: {name}: no winding found ({error})")
         is_wound = False
-    drop = vdd - float(signal(vectors, VDDM)[time > time[-1] - 3e-9].mean())
+    drop = vdd - float(signal(vectors, net(where, 'vddm'))[time > time[-1] - 3e-9].mean())
     good = is_wound and not math.isnan(settle)
     period = float(np.median(np.diff(edges[-5:]))) if good else math.nan
     print(f"startup: {name}: settle {settle * 1e9:.2f} ns, wound {is_wound}, header drop {drop * 1e3:.1f} mV")

@@ -41,61 +41,12 @@ proc w {name} { lindex $::size($name) 0 }
 proc l {name} { lindex $::size($name) 1 }
 proc h {name} { expr {max([w $name], 0.3)} }
 
-# Paint a rectangle from any two corners
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
-    paint $layer
-}
+source $root/layout/paint.tcl
 
-# Paint a wire of width 0.3 between two points on one axis
-proc wire {layer x1 y1 x2 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
-}
-
-# Paint a via with 0.05 um of metal around its cut
-proc via {n x y} {
-    set metals {metal1 metal2 metal3 metal4 metal5}
-    rect [lindex $metals [expr {$n - 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect [lindex $metals $n] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Stack vias from metal1 to metal4
-# Metal2 and metal3 get larger pads for their minimum area.
-proc stack {x y} {
-    via 1 $x $y
-    via 2 $x $y
-    via 3 $x $y
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Paint a square pad of 0.4 um, the least for the minimum area of metal2 to metal5
-proc pad {layer x y} {
-    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Paint a poly contact
-proc polycontact {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-}
-
-# Place a kit transistor with its channel centred at x y
-# The generator puts the bounding box, not the origin, at the box, so the
-# instance is placed again by its origin.
+# Place a device of the size table
 proc device {name kind x y} {
     set model [expr {[string match *_p* $kind] ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-    box values 0 0 0 0
-    magic::gencell sg13g2::$model $name w [w $kind] l [l $kind] nf 1 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0
-    select cell $name
-    set def [instance list celldef]
-    delete
-    getcell $def child 0 0 parent $x $y
-    identify $name
-    select clear
+    transistor $name $model [w $kind] [l $kind] $x $y
 }
 
 # Contact columns of a device at x
@@ -104,17 +55,6 @@ proc source {kind x} { expr {$x + [l $kind] / 2.0 + 0.19} }
 
 # Draw a metal1 column of a device out to y
 proc column {x y1 y2} { rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
-
-# Draw a substrate or well tie under a rail
-proc tie {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        rect psd $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-        rect psc [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
-    } else {
-        rect nsd $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-        rect nsc [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
-    }
-}
 
 # Draw an inverter column: upper and lower device sharing one gate, drains joined
 # The gate contact sits in the gap on the source side, where no column runs.
@@ -445,25 +385,6 @@ set outer [expr {$inner + 4 * $track}]
 set site_edge [expr {$outer + $gap}]
 set site_base [expr {$site_edge + $site_height}]
 
-# Rotate a point of the bottom side by quarter turns, counter-clockwise
-proc turn {q x y} {
-    switch $q {
-        0 { list $x $y }
-        1 { list [expr {-$y}] $x }
-        2 { list [expr {-$x}] [expr {-$y}] }
-        3 { list $y [expr {-$x}] }
-    }
-}
-proc qrect {q layer x1 y1 x2 y2} {
-    lassign [turn $q $x1 $y1] a b
-    lassign [turn $q $x2 $y2] c d
-    rect $layer $a $b $c $d
-}
-proc qwire {q layer x1 y1 x2 y2} {
-    lassign [turn $q $x1 $y1] a b
-    lassign [turn $q $x2 $y2] c d
-    wire $layer $a $b $c $d
-}
 proc qvia {q n x y} {
     lassign [turn $q $x $y] a b
     via $n $a $b
@@ -513,6 +434,36 @@ foreach y [list $y_vdd $y_vss $y_vddm] {
         qrect $q metal1 [expr {-$r - 0.3}] [expr {-$r - 0.3}] [expr {$r + 0.3}] [expr {-$r + 0.3}]
     }
 }
+
+# Supply drops: via stacks from each ring up to a metal5 pad
+# The stretches (side-local x of the stack centres) are clear of the core's own
+# metal2 to metal5 on all four sides, as measured on its GDS, so every drop keeps
+# the quarter-turn symmetry. Drops are spread evenly at about 2 um in each stretch.
+set drop_pitch 2.0
+set drops [dict create \
+    $y_vdd  {{-44.9 -11.3} {-10.0 1.7} {3.0 5.6} {7.4 14.7} {16.0 44.9}} \
+    $y_vss  {{-38.1 -16.6} {-15.3 -8.6} {-6.2 -3.6} {-2.3 4.4} {7.4 9.4} {10.7 17.4} {18.7 38.1}} \
+    $y_vddm {{-30.1 -18.9} {-13.9 -12.1} {-10.0 -8.6} {-0.9 0.9} {3.0 4.4} {12.1 13.9} {16.0 17.4} {18.7 30.1}}]
+set drop_count 0
+dict for {y stretches} $drops {
+    set r [expr {$site_base - $y}]
+    foreach stretch $stretches {
+        lassign $stretch from to
+        set n [expr {int(floor(($to - $from) / $drop_pitch)) + 1}]
+        for {set i 0} {$i < $n} {incr i} {
+            set x [expr {$n == 1 ? ($from + $to) / 2.0 : $from + $i * ($to - $from) / ($n - 1)}]
+            for {set q 0} {$q < 4} {incr q} {
+                lassign [turn $q $x -$r] gx gy
+                stack $gx $gy
+                via 4 $gx $gy
+                pad metal4 $gx $gy
+                pad metal5 $gx $gy
+                incr drop_count
+            }
+        }
+    }
+}
+puts "con_core: $drop_count supply drops"
 
 # Node pads in the pad rows of its own site, the first row filled first
 for {set k 0} {$k < 12} {incr k} {
@@ -595,13 +546,6 @@ foreach {net x} [list mode $x_mode mode_b $x_mode_b] {
 }
 
 # Ports
-proc pin {name layer x y index use} {
-    box values $x $y $x $y
-    label $name c $layer
-    port make $index
-    port use $use
-    port class bidirectional
-}
 for {set k 0} {$k < 12} {incr k} {
     set q [expr {$k / 3}]
     lassign [turn $q [expr {($k % 3 - 1) * $pitch + $x_tap}] [expr {-$site_base + 0.3}]] x y

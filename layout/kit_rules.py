@@ -216,13 +216,18 @@ def check_latchup(shapes):
             rest = uncovered
 
     # Measure the last uncovered corners exactly, because the rounded corners follow
-    # the circle only to a grid step.
+    # the circle only to a grid step. Report the farthest corner itself, because the
+    # box around symmetric pieces can have its centre far from every one of them.
     near = ties.interacting(rest.sized(high))
+    edges = list(near.edges().each())
     corners = [point for polygon in rest.each() for point in polygon.each_point_hull()]
-    exact = max(min(edge.euclidian_distance(point) for edge in near.edges().each()) for point in corners)
+    distances = [min(edge.euclidian_distance(point) for edge in edges) for point in corners]
+    exact = max(distances)
+    corner = corners[distances.index(exact)]
     result.worst = shapes.um(min(max(exact, low), high))
-    result.where = shapes.point(rest.bbox())
-    result.measured.append(f"farthest N+ from a tie {result.worst:.3f} um at {shapes.place(rest.bbox())}")
+    result.where = (shapes.um(corner.x), shapes.um(corner.y))
+    result.measured.append(f"farthest N+ from a tie {result.worst:.3f} um at "
+                           f"({result.where[0]:.3f}, {result.where[1]:.3f})")
 
     # List the N+ parts out of reach
     for piece in outside.each():

@@ -1,22 +1,14 @@
 * frecon macro with co-simulated controller
 
 .include frecon_analog.spice
-.include capture_rank.spice
 
 .subckt frecon clk rst_n en start mode_req test_en scan_en scan_in
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + done err tout scan_out VDD VSS
 
-* Oscillator, header, tap buffers and prescaler
-Xanalog en mode_d t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1 VDD VSS frecon_analog
-
-* First rank on the taps and prescaler state
-Xrank clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 s0 s1 h0 h1
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 cs0 cs1 ch0 ch1 VDD VSS capture_rank
-
-* Buffer q from s1 for the counters
-Xq q s1 VDD VSS sg13g2_buf_1 $ light load on s1, one counter clock net
-Xw_q q VSS cparasitic c=5f
+* Oscillator, header, tap buffers, prescaler and capture rank
+* The capture rank and its clock have their own supply pin, which joins VDD here.
+Xanalog en mode_d clk c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 cs0 cs1 ch0 ch1 q VDD VDD VSS frecon_analog
 
 * Bridge the controller inputs
 * The threshold follows the corner's supply through the global vdd parameter.

@@ -1,6 +1,7 @@
 """Tests of the latch-up and wide-metal spacing script"""
 
 import importlib.util
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -67,6 +68,35 @@ def test_farthest_area_is_found_in_either_order(cases, name, x):
     assert result.worst == pytest.approx(16.0, abs=0.002)
     assert result.where[0] == pytest.approx(x, abs=0.01)
     assert result.status == kit_rules.PASS
+
+
+def mirrored_areas(folder, name, right, left, right_first):
+    """N+ areas right and left of one tie, with single far corners at (16.5 + right, 3) and (-16.5 - left, -2)."""
+    drawing = make_rule_cases.Drawing().tie(-0.5, 0, 0.5, 1)
+    areas = [(14.5, 0, 16.5 + right, 3), (-16.5 - left, -2, -14.5, 1)]
+    for area in areas if right_first else areas[::-1]:
+        drawing.nplus(*area)
+    path = folder / f"{name}.gds"
+    drawing.write(path)
+    return path
+
+
+@pytest.mark.parametrize("right, left, corner", [(0.001, 0, (16.501, 3.0)), (0, 0.001, (-16.501, -2.0))])
+@pytest.mark.parametrize("right_first", [True, False])
+def test_farthest_corner_is_placed_in_either_order(tmp_path, right, left, corner, right_first):
+    path = mirrored_areas(tmp_path, "lub_mirrored", right, left, right_first)
+    result = results(tmp_path, path.stem)["LU.b"]
+    assert result.worst == pytest.approx(math.hypot(16 + right + left, 2), abs=0.001)
+    assert result.where == pytest.approx(corner, abs=0.0005)
+    assert f"at ({corner[0]:.3f}, {corner[1]:.3f})" in run(path).stdout
+
+
+@pytest.mark.parametrize("right_first", [True, False])
+def test_equal_areas_give_one_of_their_corners(tmp_path, right_first):
+    path = mirrored_areas(tmp_path, "lub_mirrored_equal", 0, 0, right_first)
+    result = results(tmp_path, path.stem)["LU.b"]
+    assert result.worst == pytest.approx(math.hypot(16, 2), abs=0.001)
+    assert any(result.where == pytest.approx(corner, abs=0.0005) for corner in [(16.5, 3.0), (-16.5, -2.0)])
 
 
 def test_every_part_of_a_long_area_is_checked(cases):

@@ -52,7 +52,7 @@ def test_values_garbled_and_missing_fail():
 
 def test_supply_figures():
     print("1.0, 0.4 and 0.2 mA by block")
-    found = plots.figures(RUN / "spec" / "supply" / "tt" / "post.log", list(plots.BLOCKS))
+    found = plots.figures(RUN / "spec" / "supply" / "tt" / "command.log", list(plots.BLOCKS))
     assert found == {"idd_mesh_ma": 1.0, "idd_buffers_ma": 0.4, "idd_prescaler_ma": 0.2}
 
 
@@ -67,7 +67,7 @@ def test_supply_figure_missing_or_garbled_fails(name, message):
 def test_conditions_from_header_and_deck():
     print("ss_hot at 125 C and 1.08 V; a deck that repeats an agreeing vdd")
     assert plots.corner_conditions(MODEL / "ss_hot" / "header.spice") == (125.0, 1.08)
-    assert plots.corner_conditions(RUN / "spec" / "supply" / "tt" / "run.sp") == (27.0, 1.2)
+    assert plots.corner_conditions(RUN / "spec" / "supply" / "tt" / "header.spice") == (27.0, 1.2)
     with pytest.raises(plots.PlotError, match="temperatures"):
         plots.corner_conditions(CASES / "plots_core_schematic.spice")
 
@@ -88,7 +88,7 @@ def test_startup_taps_by_name():
     time, taps = plots.startup_taps(RUN / "spec" / "startup" / "ss_hot" / "enable_m5.dat")
     assert time[-1] == pytest.approx(16e-9)
     assert [float(tap[0]) for tap in taps] == pytest.approx([0.05 * k for k in range(12)])
-    with pytest.raises(plots.PlotError, match="no vector t5"):
+    with pytest.raises(plots.PlotError, match="no vector xfix.xdut.t5"):
         plots.startup_taps(CASES / "plots_enable_no_t5.dat")
 
 
@@ -133,7 +133,7 @@ def test_current_that_does_not_add_up_fails(tmp_path):
     print("blocks of 1.6 mA against a total of 1.8 mA")
     run = tmp_path / "run"
     shutil.copytree(RUN, run)
-    shutil.copy(CASES / "plots_post_sum.log", run / "spec" / "supply" / "tt" / "post.log")
+    shutil.copy(CASES / "plots_post_sum.log", run / "spec" / "supply" / "tt" / "command.log")
     with pytest.raises(plots.PlotError, match="add up to 1.6000 mA"):
         plots.gather(run, run / "spec" / "model")
 
@@ -155,7 +155,7 @@ def test_script_fails_before_drawing_when_a_run_is_missing(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(RUN, run)
     shutil.rmtree(run / "spec" / "supply")
-    with pytest.raises(SystemExit, match="post.log: no such file"):
+    with pytest.raises(SystemExit, match="command.log: no such file"):
         plots.main([str(run), "--out", str(tmp_path / "png")])
     with pytest.raises(SystemExit, match="no model run folder"):
         plots.main([str(RUN), str(tmp_path / "model"), "--out", str(tmp_path / "png")])

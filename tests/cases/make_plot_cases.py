@@ -55,8 +55,8 @@ def main():
     write(RUN / "spec" / "values.csv", "\n".join(lines) + "\n")
 
     # Supply current at tt
-    write(RUN / "spec" / "supply" / "tt" / "run.sp", "* supply at tt\n" + header("tt") + ".param vdd=1.2\n")
-    write(RUN / "spec" / "supply" / "tt" / "post.log", "supply: m3 at 1.0 GHz draws 1.6 mA\nidd_mesh_ma = 1.0\n"
+    write(RUN / "spec" / "supply" / "tt" / "header.spice", header("tt"))
+    write(RUN / "spec" / "supply" / "tt" / "command.log", "supply: m3 at 1.0 GHz draws 1.6 mA\nidd_mesh_ma = 1.0\n"
           "idd_buffers_ma = 0.4\nidd_prescaler_ma = 0.2\nf_ghz = 1.0\nidd_ma = 1.6\n")
 
     # Start from enable at ss_hot, each tap at its own level and the columns in reverse order
@@ -64,7 +64,7 @@ def main():
     write(folder / "header.spice", header("ss_hot"))
     write(folder / "command.log", "startup: enable_m3: settle 3.00 ns, wound True, header drop 4.0 mV\n"
           "startup: enable_m5: settle 5.25 ns, wound True, header drop 4.0 mV\nsettle_ns = 5.25\n")
-    rows = [" time " + " ".join(f"v(t{k})" for k in reversed(range(12)))]
+    rows = [" time " + " ".join(f"v(xfix.xdut.t{k})" for k in reversed(range(12)))]
     rows += [f"{n * 1e-10:.4e} " + " ".join(f"{0.05 * k:.3f}" for k in reversed(range(12))) for n in range(161)]
     write(folder / "enable_m5.dat", "\n".join(rows) + "\n")
 
@@ -93,7 +93,7 @@ def main():
     write(HERE / "plots_params_missing.svh", svh.replace("localparam real ALPHA = 2;\n", ""))
     write(HERE / "plots_settle_nan.log", "startup: enable_m5: settle nan ns, wound False, header drop 4.0 mV\n")
     dat = (RUN / "spec" / "startup" / "ss_hot" / "enable_m5.dat").read_text()
-    write(HERE / "plots_enable_no_t5.dat", dat.replace("v(t5)", "v(n5)"))
+    write(HERE / "plots_enable_no_t5.dat", dat.replace("v(xfix.xdut.t5)", "v(xfix.xdut.n5)"))
     write(HERE / "plots_core_schematic.spice", "* con_core\n.subckt con_core t0 t1 VDD VSS\nxmesh t0 t1 VDD VSS con_mesh\n.ends\n")
 
 

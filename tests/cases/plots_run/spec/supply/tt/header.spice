@@ -1,6 +1,4 @@
-* supply at tt
 * tt
 .option seed=1 method=gear
 .temp 27
-.param vdd=1.2
 .param vdd=1.2
