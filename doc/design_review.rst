@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it and reported only faults they could show. A
 second reading of the plan added cases R1 to R3, and a review of the macro as
-built on transistors added cases 16 to 21 and the check of the node links (L). The table keeps each failing
+built on transistors added cases 16 to 21 and the check of the node links (L), and a
+review of the signed-off macro added cases 22 to 26. The table keeps each failing
 case, its severity, the fix and the test or run that covers it. Where the part
 that a case concerns is not built yet, the row says so and ``signoff/pending``
 lists it.
@@ -242,3 +243,57 @@ lists it.
        corner stepped across t11 and t0 and swept over a q period. Bench
        ``reading_m3`` at ss_hot with the new split and the extracted core
        (periods_x12 1384, error 0.0156%).
+   * - 22
+     - Every bench loaded each tap with a 2 fF stub, while drawn routes from the 12
+       tap pins to a compact capture rank would add 0 to 19 fF a tap at 0.38 to
+       0.43 deg a fF (7.4 to 8.4 deg of step error without mismatch).
+     - serious
+     - Each tap's loads are drawn in a site of their own beside its pin, with the
+       core's quarter-turn symmetry (``layout/frecon_analog.tcl``): the clock-input
+       copy (the prescaler itself on t6) and the capture flip-flop, five identical
+       rank cells of four flops with their clock leaf, and the words, not the taps,
+       routed to the part's edge.
+     - Rows ``tap_load_spread`` (0.18 fF), ``clk_skew`` and ``part_step`` of
+       ``signoff/frecon_analog.toml`` on the whole extraction, with the planted
+       fault ``tap_stub``. The phase rows and the freq bench's read margins run on
+       the same extraction.
+   * - 23
+     - The core's VDD, VSS and VDDM were one-pin Metal1 rings 0.6 um wide, never
+       extracted with resistance. As resistors they raised the step error without
+       mismatch to 1.6 to 2.1 deg at ff_cold and ss_cold.
+     - serious
+     - 396 via stacks from the rings to Metal5, a Metal5 and TopMetal2 ring over each
+       core rail, TopMetal1 spokes over the tap band to outer rings with pins on all
+       four sides, and 6.9 pF of MIM decoupling (``layout/grid.tcl``).
+     - ``layout/rails.py`` with ``tests/test_rails.py`` (worst gradient between sites
+       0.43 mV at ff_cold, 0.43 of the Metal1 current density limit), and the core
+       step with the rails as resistors, run once outside CI
+       (``layout/bench/core_step_rails.py``), both recorded in
+       ``doc/design_notes.md``.
+   * - 24
+     - The phase rows passed on the worst of 12 seeds, while the mean plus three
+       sigma at ss_cold was 4.3 deg.
+     - moderate
+     - A recorded run of 300 fixed seeds at ss_cold in both modes on the whole drawn
+       part.
+     - ``make yield`` with ``meas/yield.py`` (``tests/test_yield.py``), outside CI;
+       its result is in ``doc/design_notes.md``, and ``signoff/pending`` lists the
+       row while mean plus three sigma exceeds 4 deg.
+   * - 25
+     - With en low the TSPC dynamic nodes floated into conduction, 118.8 uA at ff,
+       1.32 V and 125 C.
+     - moderate
+     - The prescaler and its copies sit on VDDP, which a 64 um PMOS switches off
+       with en while a small NMOS discharges it (``xschem/psw.sch``,
+       ``layout/psw.tcl``).
+     - Row ``idd_en_low`` (9.11 uA, bench ``standby``), the freq bench's prescaler
+       delays and margins, and the switch drop and wake-up rows of
+       ``signoff/tspc.toml``.
+   * - 26
+     - The speed reading moves -12.9%/100 K at tt, against about -3%/100 K for
+       rings of kit logic, so it is a poor stand-in for logic speed over
+       temperature.
+     - moderate
+     - None inside the specification's rows. A temperature reading from the two
+       modes is the specification's later work.
+     - Not covered yet. ``signoff/pending`` lists it.

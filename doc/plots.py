@@ -172,18 +172,21 @@ def startup_taps(path):
     """Time and the 12 tap waveforms of a start-up run."""
     try:
         time, vectors = read_wrdata(need_file(path))
-        return time, [signal(vectors, f"t{k}") for k in range(12)]
+        return time, [signal(vectors, f"xfix.xdut.t{k}") for k in range(12)]
     except WaveError as error:
         raise PlotError(str(error)) from None
 
 
 def core_view(run):
-    """Whether a run simulated the drawn core extracted or its schematic."""
-    path = need_file(Path(run) / "netlists" / "con_core.spice")
+    """Whether a run simulated the drawn part or core extracted, or their schematics."""
+    part = Path(run) / "netlists" / "frecon_analog.spice"
     try:
+        if part.is_file():
+            return "extracted frecon_analog" if simulate.part_is_flat(part.read_text()) else "frecon_analog schematic"
+        path = need_file(Path(run) / "netlists" / "con_core.spice")
         return "extracted con_core" if simulate.core_is_flat(path.read_text()) else "con_core schematic"
     except simulate.SimulationError as error:
-        raise PlotError(f"{path}: {error}") from None
+        raise PlotError(f"{error}") from None
 
 
 def limit(row, bound):
@@ -260,14 +263,14 @@ def gather(run, model_folder):
     say(f"{STARTUP_RUN} at {STARTUP_CORNER} settles {data['settle_ns']:.2f} ns after enable")
 
     # Read the supply current
-    log = run / "spec" / "supply" / "tt" / "post.log"
+    log = run / "spec" / "supply" / "tt" / "command.log"
     current = figures(log, list(BLOCKS) + ["idd_ma"])
     total = sum(current[name] for name in BLOCKS)
     if abs(total - current["idd_ma"]) > CURRENT_SUM_MA:
         raise PlotError(f"{log}: the blocks add up to {total:.4f} mA, not to idd_ma {current['idd_ma']:.4f} mA")
     data["current"] = current
     data["current_limit"] = limit("supply_current", "max")
-    data["current_conditions"] = corner_conditions(run / "spec" / "supply" / "tt" / "run.sp")
+    data["current_conditions"] = corner_conditions(run / "spec" / "supply" / "tt" / "header.spice")
     say(f"supply at tt {current['idd_ma']:.3f} mA")
     return data
 

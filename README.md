@@ -16,57 +16,69 @@ twelfths of a mesh period in the window.
 ## Block diagram
 
 ```
- en ──► kit inv ──► hdr (PMOS header, MIM decap) ──► VDDM
-                                                      │
- mode, mode_b ──► con_mesh: ring 12, chords 12, mode loop 6, TGs s1 s2
-                    │ n0..n11
-                  tapbuf x12 (equal loads)               con_core = con_mesh + 12 tapbuf
-                    │ t0..t11                    t6
-                    ├──► capture_rank (16 kit DFFs) ◄── clk
-                    └──► tspc_div4 (s, s_half) and 11 clock-input copies
-                                  │ q = s1
- clk, rst_n, en, start, ──► frecon_ctrl ──► periods_x12, done, err, tout, scan_out
- mode_req, test_en, scan
+ en ──► hdr (PMOS header, kit inv, MIM) ──► VDDM         frecon_analog, drawn whole
+    └─► psw (PMOS switch, kit inv, MIM) ──► VDDP          VDD, VSS, VDDC grid, pins on four sides
+ mode_in ──► mode buffers ──► con_core: con_mesh (ring 12, chords 12, mode loop 6, TGs)
+                                        + 12 tapbuf ──► t0..t11
+ t_k ──► tap site k: clock-input copy (t6: tspc_div4 itself, on VDDP) + capture flop c_k
+ tspc_div4 ──► s0 s1 h0 h1 ──► 4 capture flops cs0 cs1 ch0 ch1, q buffer
+ clk ──► root buffer ──► 5 leaf buffers ──► 20 flops (16 capture, 4 clock loads)
+ c0..c11, cs0, cs1, ch0, ch1, q ──► frecon_ctrl ──► periods_x12, done, err, tout, scan_out
+ clk, rst_n, en, start, mode_req, test_en, scan ──┘
 ```
 
 The reported frequency is periods_x12 / (12 x 200 ns).
 
 ## Results
 
-Every figure comes from one whole sign-off run, `signoff run signoff/frecon.toml -j 8`
-(37.0 minutes of wall time, 234 CPU minutes), with `con_core` extracted from its layout
-(capacitance only). The header, prescaler, capture rank and wiring outside the core are
-schematics, so signoff's own table calls the analog figures "on the schematic". The
-model rows compare the model with those transistor runs, and the controller rows come
-from Icarus and from the routed controller.
+Every figure comes from the whole sign-off run of the clean-clone `.ci/run` of this
+version, with the whole analog part (`frecon_analog`: core, tap sites, capture rank,
+clock tree, prescaler and its switch, header and grid) extracted from its layout with
+capacitance only. signoff's own table calls the analog figures "on the schematic"
+because the part's leaf cells are listed as schematics, but every transistor of the
+part ran from the extraction. The model rows compare the model with those runs, and
+the controller rows come from Icarus and from the routed controller. The last column
+gives the worst figure of the a640e68 run, where only the core was drawn.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | margin | view |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | margin | a640e68 |
 |---|---|---|---|---|---|---|---|
-| freq_m3 (GHz) | 0.5 to 3 | 0.859 | 0.542 | 0.643 | 1.277 | 8% | extracted core |
-| freq_m5 (GHz) | 0.5 to 3 | 0.857 | 0.541 | 0.642 | 1.274 | 8% | extracted core |
-| read_err_m3 (%) | at most 0.2 | 0.001 | 0.004 | 0.024 | 0.008 | 88% | extracted core, RTL co-simulated |
-| read_err_m5 (%) | at most 0.2 | 0.006 | 0.003 | 0.029 | 0.000 | 85% | extracted core, RTL co-simulated |
-| startup (ns) | at most 10 | 2.52 | 4.06 | 4.09 | 1.65 | 59% | extracted core |
-| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 2.72 | 73% | extracted core |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | 2.95 | 3.11 | 3.59 | 2.66 | 10% | extracted core |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | 2.90 | 3.11 | 3.58 | 2.61 | 10% | extracted core |
-| fast_slow (%) | at least 20 | 36.2 | | | | 81% | extracted core |
-| supply_current (mA) | at most 2 | 1.829 | | | | 9% | extracted core |
-| mode_gate_m3, m5 | at least 10 | 7.5e6, 4.6e7 | 6.0e5, 2.2e6 | 1.5e10, 3.5e11 | 3.8e7, 2.1e8 | large | extracted core |
-| model_m3 (%) | at most 2 | 0.061 | 0.031 | 0.065 | 0.094 | 95% | model against extracted core |
-| model_m5 (%) | at most 2 | 0.066 | 0.027 | 0.061 | 0.082 | 96% | model against extracted core |
-| ctrl_bench, failures | 0 | 0 | | | | met | RTL in Icarus around the tap model |
-| ctrl_reset, unknown outputs | 0 | 0 | | | | met | RTL in Icarus |
-| flow_violations | 0 | 0 | | | | met | routed controller |
-| flow_setup_slack (ns) | at least 0 | 0.104 | | | | met | routed controller, slow and fast, 5% derate |
-| flow_hold_slack (ns) | at least 0 | 0.089 | | | | met | routed controller, slow and fast, 5% derate |
-| core_step (deg), con_core alone | at most 1 | 0.42 to 0.65 over the four corners | | | | 35% | extracted core (`signoff run signoff/con_core.toml`) |
+| freq_m3 (GHz) | 0.5 to 3 | 0.816 | 0.514 | 0.609 | 1.215 | 3% | 0.542 |
+| freq_m5 (GHz) | 0.5 to 3 | 0.814 | 0.513 | 0.608 | 1.212 | 3% | 0.541 |
+| read_err_m3 (%) | at most 0.2 | 0.025 | 0.052 | 0.021 | 0.028 | 74% | 0.024 |
+| read_err_m5 (%) | at most 0.2 | 0.009 | 0.021 | 0.006 | 0.018 | 90% | 0.029 |
+| startup (ns) | at most 10 | 2.87 | 4.79 | 4.45 | 1.88 | 52% | 4.09 |
+| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 3.19 | 68% | 2.72 |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 3.24 | 3.41 | 3.86 | 3.00 | 4% | 3.59 |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.22 | 3.41 | 3.77 | 3.17 | 6% | 3.58 |
+| fast_slow (%) | at least 20 | 36.6 | | | | 83% | 36.2 |
+| supply_current (mA) | at most 2 | 1.837 | | | | 8% | 1.829 |
+| idd_en_low (uA), ff at 1.32 V and 125 C | at most 10 | | | | 9.11 | 9% | 118.8 (no row) |
+| mode_gate_m3, m5 | at least 10 | 8.1e6, 4.7e7 | 6.7e5, 2.3e6 | 2.0e10, 3.7e11 | 4.2e7, 2.1e8 | large | 6.0e5 |
+| model_m3 (%) | at most 2 | 0.061 | 0.030 | 0.060 | 0.080 | 96% | 0.094 |
+| model_m5 (%) | at most 2 | 0.065 | 0.025 | 0.062 | 0.077 | 96% | 0.082 |
+| ctrl_bench, failures | 0 | 0 | | | | met | 0 |
+| ctrl_reset, unknown outputs | 0 | 0 | | | | met | 0 |
+| flow_violations | 0 | 0 | | | | met | 0 |
+| flow_setup_slack (ns) | at least 0 | 0.104 | | | | met | 0.104 |
+| flow_hold_slack (ns) | at least 0 | 0.089 | | | | met | 0.089 |
 
-The stretch rows (phase within 2 deg) are missed, and every other row is met, so
-`signoff/pending` holds no row. The three
-planted faults of this configuration (crossed mode lines, a narrow header, the counter
-read in the wrong prescaler state) are caught, and the layout fault of con_core
-(n4 padded like the plain nodes) is caught by core_step.
+The stretch rows (phase within 2 deg) are missed, and every other row is met. The
+phase rows at 12 seeds have little margin at ss_cold, so the phase step was also run
+with 300 seeds there, outside CI (`make yield`): mean plus three sigma is 3.28 deg in
+m3 and 3.46 deg in m5, and none of the 300 samples exceeds 4 deg. The slowest corner
+now runs 3% above the 0.5 GHz floor, because each tap carries about 6 fF of drawn
+wiring where the benches of a640e68 gave it 2 fF.
+
+`signoff run signoff/frecon_analog.toml` signs off the drawn part alone: zero DRC
+errors, an LVS match, a tap load spread of 0.17 fF (at most 0.5 fF), a leaf clock skew of
+0.53 ps at ff_cold (at most 5 ps, capacitance only) and a tap step without mismatch of
+0.99 deg at tt (at most 1 deg; 1.08 deg at ff_cold, outside the row but over the
+systematic budget, see `signoff/pending`).
+The planted faults of frecon (crossed mode lines in the layout and schematic, a
+narrow header in the schematic, the counter read in the wrong prescaler state) are
+caught, the layout faults of con_core (n4 padded like the plain nodes) and of the part
+(a leftover stub on one tap of each plain side) are caught by core_step and
+tap_load_spread, and `signoff/pending` lists what stays open.
 
 The datasheet, `doc/datasheet.md`, gives the reading, the ports, the prescaler's read
 region, test mode, scan order and the main curves.
@@ -123,17 +135,39 @@ chain.
 
 ## Layout
 
-The mesh with its mode gates and the 12 tap buffers (`con_core`) is drawn by one Magic
-script, `layout/con_core.tcl` (`make layout`). Twelve identical sites sit on a square
-and are placed by quarter turns, so every tap buffer is the same distance from its
-node, and the node wires run in a helical channel inside the ring. The mode loop sits
-in two rows inside the triangle n0, n8, n4. The plain nodes carry 28.23 fF of wiring
-within 0.94 fF, n0 and n8 are 0.5 fF above them and n4 2.6 fF below, which keeps the
-systematic step error of the taps within 0.65 deg. `signoff run signoff/con_core.toml`
-gives zero DRC errors in the kit's deck, an LVS match and the row `core_step` on the
-core alone. The layout is 8971 um2.
+The whole analog part (`frecon_analog`) is drawn by `layout/frecon_analog.tcl` around
+the drawn core (`make layout`), and every bench simulates its flat extraction
+(capacitance only). Each tap pin continues on Metal2 through the clock-input copy of
+its site (the prescaler itself at t6) to its capture flip-flop, the same 13.2 um on
+every tap, and the flops of each side sit in one rank cell with their clock leaf, so
+the 12 taps carry 6.01 to 6.19 fF of wiring (spread 0.18 fF) and the five leaves the
+same clock wire. The words and q run on concentric Metal3 tracks to pins on the bottom
+edge. A TopMetal grid ties every site's rails to rings with pins on all four sides,
+with 6.9 pF of MIM decoupling, and the header sits in the top-left corner. The part is
+180 x 180 um (32,427 um2).
 
-![con_core layout](doc/con_core_layout.png)
+| block | script | size |
+|---|---|---|
+| con_core (mesh, mode loop, 12 tap buffers) | `layout/con_core.tcl` | 94.1 x 94.1 um |
+| prescaler, clock-input copy | `layout/tspc.tcl` | 37.9 x 8.2 um, 9.0 x 8.2 um (11 copies) |
+| prescaler supply switch | `layout/psw.tcl` | 20 x 16 um |
+| header | `layout/hdr.tcl` | 30 x 30 um |
+| supply grid with the header and decoupling | `layout/grid.tcl` | over the whole part |
+| tap sites, capture rank, clock tree, words, pins | `layout/frecon_analog.tcl` | 180 x 180 um in all |
+
+`signoff run signoff/frecon_analog.toml` gives zero DRC errors, an LVS match and the
+rows on the whole part: tap load spread (at most 0.5 fF), leaf clock skew at ff_cold
+(at most 5 ps) and the tap step without mismatch (at most 1 deg). `signoff/con_core.toml`,
+`signoff/tspc.toml` and `signoff/hdr.toml` sign off the core, the prescaler with its
+copy and switch, and the header alone.
+
+![frecon_analog layout](doc/frecon_analog_layout.png)
+
+In the core twelve identical sites sit on a square and are placed by quarter turns, so
+every tap buffer is the same distance from its node, and the node wires run in a
+helical channel inside the ring. The mode loop sits in two rows inside the triangle
+n0, n8, n4, and `signoff run signoff/con_core.toml` keeps the row `core_step` on the
+core alone.
 
 ## Sign-off
 
@@ -155,15 +189,19 @@ make reading    # one reading of the whole macro at typical, mode m3
 make test       # the tests of the measurement scripts and the controller
 ```
 
-`make layout` draws `con_core` into `build/layout/`, and `make rules` measures two of
-the kit's rules on it with `layout/kit_rules.py`: every N+ area outside a well within
+`make layout` draws the core, the prescaler, the switch, the header, the grid and the
+whole part into `build/layout/`, and `make rules` measures two of the kit's rules on the
+core and on the whole part with `layout/kit_rules.py`: every N+ area outside a well within
 20 um of a substrate tie (LU.b), and the space beside wide metal lines. `make flow`
 runs the controller through the kit's OpenROAD flow to a routed layout under
 `build/flow/` and prints its violations and slack (about 5 CPU minutes). `make
-signoff` runs the whole sign-off (about 234 CPU minutes, 37 minutes on 8 cores), and `signoff run
-signoff/con_core.toml` signs off the drawn core alone. `make crossings` runs the
+signoff` runs the whole sign-off of frecon, and `signoff run signoff/con_core.toml`
+signs off the drawn core alone. The whole `.ci/run` took 76 minutes and 348 CPU minutes
+on 8 shared cores. `make crossings` runs the
 shortest bench of each block at the crossings of the specification's ranges, outside
-CI. `.ci/run` is what CI runs.
+CI. `make yield` runs the phase bench at ss_cold with 300 fixed mismatch seeds
+(`YIELD_SAMPLES`, `YIELD_JOBS`), outside CI, and `meas/yield.py` prints the mean, sigma,
+mean plus three sigma and fraction above 4 deg of each mode. `.ci/run` is what CI runs.
 
 `make reading` takes about 13 minutes on one core. It prints each step of the bench, how far the
 transient has got at each tenth of every ngspice run, and then signoff's own verdict and exit
@@ -186,13 +224,13 @@ extracted. Each plot names its source and view under it.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells (inverters, transmission gate, tap buffer, header, TSPC stage, clock-input copy) |
-| `spice/` | the levels above: `con_mesh`, `con_core`, `tspc_div4`, `frecon_analog`, `capture_rank`, `frecon` |
+| `xschem/` | leaf cells (inverters, transmission gate, tap buffer, header, TSPC stage, clock-input copy, prescaler supply switch) |
+| `spice/` | the levels above: `con_mesh`, `con_core`, `tspc_div4`, `frecon_analog`, `frecon` |
 | `rtl/` | `frecon_ctrl`, the controller |
 | `flow/` | the controller's flow script, its settings and its constraints |
 | `model/` | the real-number model of the header and mesh (`frecon_model`, `frecon_taps`), its testbench and the parameters of the tt fit |
 | `sim/` | the controller's co-simulation wrapper, its testbench and that of the tap model |
-| `layout/` | the Magic script of `con_core`, its core bench, the kit rule script and the layout picture's generator |
+| `layout/` | the Magic scripts of every drawn block, their benches, the rail estimate, the kit rule script and the layout pictures' generator |
 | `benches/` | sign-off benches (ngspice decks and their Python scripts) |
 | `meas/` | frequency, phase, settling, current and reading measurements |
 | `tests/` | tests, with their inputs in `tests/cases/` |

@@ -13,15 +13,16 @@ m5). The 12 outer nodes carry 12 phases 30 deg apart, which equal tap buffers br
 out. A TSPC divide-by-4 prescaler counts the mesh, and the controller captures the 12
 taps and the prescaler at both edges of the window.
 
-![con_core layout](con_core_layout.png)
+![frecon_analog layout](frecon_analog_layout.png)
 
 ## How a reading works
 
-1. Raise en. The header turns the mesh on, and the mesh settles within 4 ns (3.93 ns
-   at the slowest corner, ss_hot).
-2. Choose the mode on mode_req and raise start. The controller synchronizes start,
-   waits until en has been high for at least 12 ns, applies the mode and lets the mesh
-   settle for two clk cycles.
+1. Raise en. The header turns the mesh on, and the mesh settles within 4.8 ns at
+   every sign-off corner (4.79 ns at ss_hot, the startup row in Results).
+2. Choose the mode on mode_req and raise start. The controller synchronizes start and
+   takes the mode, waits until it has seen en high at two clk edges in a row (so en
+   has been high for more than 20 ns), and then lets the mesh settle for two clk
+   cycles.
 3. The window opens at a rising clk edge t_a and closes 20 cycles later at t_b. At both
    edges the capture rank takes the 12 taps, the prescaler state s and its copy s_half,
    and the controller samples its coarse counters R and F.
@@ -67,7 +68,7 @@ reading takes 28 clk cycles from the start pulse to done.
 | temperature | -40 to 125 C |
 | clk | 100 MHz |
 | mesh frequency, every corner | 0.5 to 3 GHz (0.54 to 1.28 GHz at the sign-off corners) |
-| supply current at tt, 1.2 V, 27 C, m5 | at most 2 mA |
+| supply current of the analog blocks at tt, 1.2 V, 27 C, faster mode | at most 2 mA |
 
 The sign-off corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
 -40 C) and ff_cold (1.32 V, -40 C).
@@ -88,8 +89,11 @@ read. In twelfths of a period at the mesh frequency f:
 
 At every sign-off corner the transistor delays lie inside the region. The margins in
 picoseconds are the least over both modes and both bits, less the window, from the freq
-bench of the sign-off run in Results, on the extracted core. The taps run at a duty of
-about 55%, and the controller bench sweeps each corner's delays at that duty.
+bench of the a640e68 sign-off run, where only the core was drawn. The taps run at a duty
+of about 55%, and the controller bench sweeps each corner's delays at that duty. On the
+drawn part the freq bench of Results gives s 119.3, 191.6, 198.7 and 78.2 ps after t6
+rises and s_half 231.4, 368.9, 356.1 and 158.4 ps after t6 falls (tt, ss_hot, ss_cold,
+ff_cold), before the window is taken off; the table was not worked out again from them.
 
 | corner | f (GHz) | duty of t6 (%) | window w (ps) | s after r = 4 | s before r = 0 | s_half after r = 11 | s_half before r = 5 |
 |---|---|---|---|---|---|---|---|
@@ -130,58 +134,96 @@ You can form the reading again from the chain with the decoding of steps 4 and 5
 
 ## Results
 
-Every figure comes from one whole sign-off run, `signoff run signoff/frecon.toml -j 8`
-(37.0 minutes of wall time, 234 CPU minutes), with `con_core` extracted from its layout
-(capacitance only). The header, prescaler, capture rank and wiring outside the core are
-schematics, so signoff's own table calls the analog figures "on the schematic". The
-model rows compare the model with those transistor runs, and the controller rows come
-from Icarus and from the routed controller.
+Every figure comes from the whole sign-off run of the clean-clone `.ci/run` of this
+version, with the whole analog part (`frecon_analog`: core, tap sites, capture rank,
+clock tree, prescaler and its switch, header and grid) extracted from its layout with
+capacitance only. signoff's own table calls the analog figures "on the schematic"
+because the part's leaf cells are listed as schematics, but every transistor of the
+part ran from the extraction. The model rows compare the model with those runs, and
+the controller rows come from Icarus and from the routed controller. The last column
+gives the worst figure of the a640e68 run, where only the core was drawn.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | margin | view |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | margin | a640e68 |
 |---|---|---|---|---|---|---|---|
-| freq_m3 (GHz) | 0.5 to 3 | 0.859 | 0.542 | 0.643 | 1.277 | 8% | extracted core |
-| freq_m5 (GHz) | 0.5 to 3 | 0.857 | 0.541 | 0.642 | 1.274 | 8% | extracted core |
-| read_err_m3 (%) | at most 0.2 | 0.001 | 0.004 | 0.024 | 0.008 | 88% | extracted core, RTL co-simulated |
-| read_err_m5 (%) | at most 0.2 | 0.006 | 0.003 | 0.029 | 0.000 | 85% | extracted core, RTL co-simulated |
-| startup (ns) | at most 10 | 2.52 | 4.06 | 4.09 | 1.65 | 59% | extracted core |
-| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 2.72 | 73% | extracted core |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | 2.95 | 3.11 | 3.59 | 2.66 | 10% | extracted core |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | 2.90 | 3.11 | 3.58 | 2.61 | 10% | extracted core |
-| fast_slow (%) | at least 20 | 36.2 | | | | 81% | extracted core |
-| supply_current (mA) | at most 2 | 1.829 | | | | 9% | extracted core |
-| mode_gate_m3, m5 | at least 10 | 7.5e6, 4.6e7 | 6.0e5, 2.2e6 | 1.5e10, 3.5e11 | 3.8e7, 2.1e8 | large | extracted core |
-| model_m3 (%) | at most 2 | 0.061 | 0.031 | 0.065 | 0.094 | 95% | model against extracted core |
-| model_m5 (%) | at most 2 | 0.066 | 0.027 | 0.061 | 0.082 | 96% | model against extracted core |
-| ctrl_bench, failures | 0 | 0 | | | | met | RTL in Icarus around the tap model |
-| ctrl_reset, unknown outputs | 0 | 0 | | | | met | RTL in Icarus |
-| flow_violations | 0 | 0 | | | | met | routed controller |
-| flow_setup_slack (ns) | at least 0 | 0.104 | | | | met | routed controller, slow and fast, 5% derate |
-| flow_hold_slack (ns) | at least 0 | 0.089 | | | | met | routed controller, slow and fast, 5% derate |
-| core_step (deg), con_core alone | at most 1 | 0.42 to 0.65 over the four corners | | | | 35% | extracted core (`signoff run signoff/con_core.toml`) |
+| freq_m3 (GHz) | 0.5 to 3 | 0.816 | 0.514 | 0.609 | 1.215 | 3% | 0.542 |
+| freq_m5 (GHz) | 0.5 to 3 | 0.814 | 0.513 | 0.608 | 1.212 | 3% | 0.541 |
+| read_err_m3 (%) | at most 0.2 | 0.025 | 0.052 | 0.021 | 0.028 | 74% | 0.024 |
+| read_err_m5 (%) | at most 0.2 | 0.009 | 0.021 | 0.006 | 0.018 | 90% | 0.029 |
+| startup (ns) | at most 10 | 2.87 | 4.79 | 4.45 | 1.88 | 52% | 4.09 |
+| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 3.19 | 68% | 2.72 |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 3.24 | 3.41 | 3.86 | 3.00 | 4% | 3.59 |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.22 | 3.41 | 3.77 | 3.17 | 6% | 3.58 |
+| fast_slow (%) | at least 20 | 36.6 | | | | 83% | 36.2 |
+| supply_current (mA) | at most 2 | 1.837 | | | | 8% | 1.829 |
+| idd_en_low (uA), ff at 1.32 V and 125 C | at most 10 | | | | 9.11 | 9% | 118.8 (no row) |
+| mode_gate_m3, m5 | at least 10 | 8.1e6, 4.7e7 | 6.7e5, 2.3e6 | 2.0e10, 3.7e11 | 4.2e7, 2.1e8 | large | 6.0e5 |
+| model_m3 (%) | at most 2 | 0.061 | 0.030 | 0.060 | 0.080 | 96% | 0.094 |
+| model_m5 (%) | at most 2 | 0.065 | 0.025 | 0.062 | 0.077 | 96% | 0.082 |
+| ctrl_bench, failures | 0 | 0 | | | | met | 0 |
+| ctrl_reset, unknown outputs | 0 | 0 | | | | met | 0 |
+| flow_violations | 0 | 0 | | | | met | 0 |
+| flow_setup_slack (ns) | at least 0 | 0.104 | | | | met | 0.104 |
+| flow_hold_slack (ns) | at least 0 | 0.089 | | | | met | 0.089 |
 
-The stretch rows (phase within 2 deg) are missed, and every other row is met, so
-`signoff/pending` holds no row. The three
-planted faults of this configuration (crossed mode lines, a narrow header, the counter
-read in the wrong prescaler state) are caught, and the layout fault of con_core
-(n4 padded like the plain nodes) is caught by core_step.
+The stretch rows (phase within 2 deg) are missed, and every other row is met. The
+phase rows at 12 seeds have little margin at ss_cold, so the phase step was also run
+with 300 seeds there, outside CI (`make yield`): mean plus three sigma is 3.28 deg in
+m3 and 3.46 deg in m5, and none of the 300 samples exceeds 4 deg. The slowest corner
+now runs 3% above the 0.5 GHz floor, because each tap carries about 6 fF of drawn
+wiring where the benches of a640e68 gave it 2 fF.
+
+`signoff run signoff/frecon_analog.toml` signs off the drawn part alone: zero DRC
+errors, an LVS match, a tap load spread of 0.17 fF (at most 0.5 fF), a leaf clock skew of
+0.53 ps at ff_cold (at most 5 ps, capacitance only) and a tap step without mismatch of
+0.99 deg at tt (at most 1 deg; 1.08 deg at ff_cold, outside the row but over the
+systematic budget, see `signoff/pending`).
+The planted faults of frecon (crossed mode lines in the layout and schematic, a
+narrow header in the schematic, the counter read in the wrong prescaler state) are
+caught, the layout faults of con_core (n4 padded like the plain nodes) and of the part
+(a leftover stub on one tap of each plain side) are caught by core_step and
+tap_load_spread, and `signoff/pending` lists what stays open.
 
 ## Curves
 
-Every plot below is drawn by `doc/plots.py` (`make plots`) from the sign-off run named
-in its caption, and from the model's fitted parameters.
+Every plot below is drawn by `doc/plots.py` (`make plots`) from the whole sign-off run
+of Results (the `signoff run signoff/frecon.toml` of `.ci/run`), with the whole analog
+part extracted, and from the model's fitted parameters. The caption of each plot names the file of that
+run it was drawn from.
 
 ![frequency against supply](freq_supply.png)
 
+The points are the model bench's transistor runs at each corner (spec/model of the
+run, extracted part), and the lines are the model fitted at that corner.
+
 ![phase step error over the mismatch samples](phase_mismatch.png)
 
-![start from enable at the slowest corner](startup_ss_hot.png)
+The points are the 12 mismatch samples of rows phase_m3 and phase_m5 at each corner
+(extracted part).
+
+![start from enable in mode m5 at ss_hot](startup_ss_hot.png)
+
+The start from enable in mode m5 at ss_hot settles 4.79 ns after en rises, which is
+the startup row at ss_hot and the slowest start of all (extracted part).
 
 ![supply current by block](supply_current.png)
 
+The currents are the supply bench's at tt in the faster mode (extracted part).
+
 ## Layout
 
-The mesh with its mode gates and the 12 tap buffers (`con_core`) is drawn in one
-Magic script and takes 8971 um2. Its node nets carry 28.23 fF of wiring each within
-0.94 fF, n0 and n8 0.5 fF more and n4 2.6 fF less, which keeps the systematic step of
-the taps within 0.65 deg. The controller is a separate block of 265.6 by 265.6 um
-from the kit's stock OpenROAD flow.
+The whole analog part is drawn and extracted as one cell of 180 by 180 um (32,427 um2),
+with its pins on the bottom edge and its supply rings on all four sides.
+
+| block | size | area (um2) |
+|---|---|---|
+| con_core: mesh, mode loop, 12 tap buffers | 94.1 x 94.1 um | 8,862 |
+| prescaler and 11 clock-input copies | 37.9 x 8.2 um and 9.0 x 8.2 um | 1,119 |
+| capture rank: 20 flops in 5 rank cells, q buffer | 56.2 x 4.5 um a rank | 1,270 |
+| header with its MIM | 30 x 30 um | 900 |
+| prescaler supply switch with its MIM | 20 x 16 um | 320 |
+
+The 12 taps carry 6.01 to 6.19 fF of wiring each (spread 0.18 fF) and the five clock
+leaves the same wire, from `signoff sim signoff/frecon_analog.toml part --corner tt`
+(extracted part). The grid keeps the estimated supply gradient between sites within
+0.43 mV at ff_cold and holds 6.9 pF of decoupling. The controller is a separate block
+of 265.6 by 265.6 um from the kit's stock OpenROAD flow.

@@ -858,3 +858,188 @@ The tables of the sections Crossings, Tap buffer delay and Model come from the c
 before this resizing and were not run again, apart from the model bench of the whole
 run, whose errors stay within 0.094%.
 
+
+## Analog part drawn whole
+
+frecon_analog is drawn by `layout/frecon_analog.tcl`, with the core, the prescaler
+and its copies (`layout/tspc.tcl`), the prescaler's supply switch (`layout/psw.tcl`)
+and the grid with the header (`layout/grid.tcl`, `layout/hdr.tcl`) as its children.
+Every bench of `signoff/frecon.toml` simulates its flat extraction, capacitance only,
+and `signoff/frecon_analog.toml` signs it off alone (DRC, LVS and the rows below).
+The part is 180 x 180 um (32,427 um2).
+
+| block | cells | area (um2) |
+|---|---|---|
+| con_core | mesh, mode loop, 12 tap buffers | 8,862 |
+| tap sites | 11 clock-input copies at 9.0 x 8.2 um, the prescaler at 37.9 x 8.2 um | 1,119 |
+| capture rank | 5 rank cells of 4 flops, leaf buffer and tie (56.2 x 4.5 um), q buffer | 1,270 |
+| header | PMOS, inv_4, discharge NMOS, MIM over them (30 x 30 um) | 900 |
+| prescaler switch | PMOS 64 um, inverter, discharge NMOS, MIM (20 x 16 um) | 320 |
+| grid | rings, spokes and 6.9 pF of MIM decoupling, over the rest | |
+
+### Tap sites and clock
+
+Each tap pin is continued outward on Metal2 through the spine of its clock-input copy
+(the prescaler itself at t6) to the D pin of its capture flip-flop, the same 13.2 um on
+every tap. The flops of a side, a fourth flop that only loads the clock, the leaf
+buffer and the reset tie form one cell (`frecon_rank`), placed once on each side and
+once beside the prescaler for cs0, cs1, ch0 and ch1, so the five leaves carry the same
+clock wire. The root buffer on the bottom side drives one Metal3 track to the five
+leaf inputs. The words and q run on Metal3 tracks concentric with the core, one track
+a net, to pins on the bottom edge, so only Metal2 drops cross them. The mode lines
+pass the copy row on Metal5.
+
+From `signoff sim signoff/frecon_analog.toml part --corner tt` (extracted part):
+
+| figure | value | budget |
+|---|---|---|
+| tap wiring, t0 to t11 (fF) | 6.07, 6.19, 6.18, 6.07, 6.16, 6.18, 6.13, 6.12, 6.11, 6.01, 6.16, 6.18 | |
+| tap load spread (fF) | 0.18 | 0.5 |
+| leaf clock skew at tt (ps) | 0.64 | 5 |
+| step error without mismatch, m3 and m5 (deg) | 0.40, 0.62 | 1.0 |
+
+The clean-clone `.ci/run` gave a tap load spread of 0.168 fF, a skew of 0.77 ps at tt
+and 0.53 ps at ff_cold, and a step error without mismatch of 0.54 and 0.99 deg (m3,
+m5) at tt and 0.57 and 1.08 deg at ff_cold. Between the two runs the prescaler switch
+grew to 64 um and the grid's VDDM decoupling moved inside its ring over the core, where
+its Metal5 plates and VSS bars sit over the core's node wiring. The m5 step rose by
+0.37 deg at tt, so the row is met with 0.01 deg to spare and ff_cold exceeds the 1.0
+deg budget. This was not traced further: the node loads under the plates were not
+extracted apart, and `signoff/pending` lists it.
+
+The extraction holds no resistance, so the skew above is the spread of the leaf
+loads alone. The root track is 0.3 um of Metal3 and reaches the farthest leaf after
+about 280 um. With the 0.103 ohm a square of the kit's technology LEF that is about 96
+ohm, and with about 30 fF beyond it the farthest leaf lags the nearest by an estimated 2 to 3 ps, within the
+5 ps budget but not simulated.
+
+### Supply grid and header
+
+The core's three Metal1 rings are dropped to Metal5 by 396 via stacks. Over the core a
+Metal5 and TopMetal2 ring follows each core rail, and TopMetal1 spokes at side-local
+x -4.5 (VSS), 8.5 (VDD), 21.5 (VSS) and 34.5 (VDDC) cross the tap band to outer rings
+(VSS and VDDC on TopMetal2, VDD on TopMetal1) with pins on all four sides. The rank
+and buffer rails stack up to the spokes above them. The grid carries 5.27 pF of MIM
+from VDDM to VSS and 0.72 pF from VDD to VSS, and the header's own MIM adds 0.94 pF
+on VDDM.
+
+`python3 layout/rails.py` estimates the rails from their drawn widths and lengths,
+with the sheet and via resistances and the DC current density limits of the kit's
+technology LEF (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um,
+TopMetal2 16 mA/um, Via1 to Via4 0.4 mA a cut), at ff_cold with 2 mA in the header:
+
+| figure | core rings alone, one pin | with the grid | budget |
+|---|---|---|---|
+| worst gradient between sites (mV) | 42.4 | 0.43 | 2 |
+| worst current density, Metal1 | 2.46 of the limit | 0.43 of the limit | 1 |
+
+The core step was run once, outside CI, with the rails as resistors
+(`python3 layout/bench/core_step_rails.py --corner C --grid yes|no`, extracted core):
+
+| corner | ideal rails, m3 / m5 (deg) | with the grid | core rings alone |
+|---|---|---|---|
+| ff_cold | 0.362 / 0.641 | 0.363 / 0.609 | 2.187 / 2.254 |
+| ss_cold | 0.529 / 0.360 | 0.544 / 0.351 | 1.297 / 1.353 |
+
+The header's drop at 2 mA is 6.83 mV at ff_cold (`signoff run signoff/hdr.toml`,
+extracted). Its row is taken at ff_cold alone, the only corner that draws 2 mA. At the
+other corners the same 2 mA would drop 10.3 to 15.0 mV, but the mesh draws less there.
+
+### Prescaler when stopped
+
+The prescaler and its 11 copies sit on VDDP, which a 64 um PMOS (8 fingers of 8 um)
+switches from VDD with en while a 1 um NMOS discharges it, so no TSPC node floats with
+en low. A first switch of 20 um dropped 28 to 50 mV at each corner's fastest mesh, and
+the 64 um switch drops 6.7 to 8.8 mV and wakes VDDP to 95% 0.26 to 0.63 ns after en
+(`signoff run signoff/tspc.toml`, extracted). With en, clk and mode_in low at ff, 1.32 V
+and 125 C the part draws 9.11 uA (`signoff sim signoff/frecon.toml standby --corner
+ff_cold --at vdd=1.32 --at temp=125`, whole extraction): 4.75 uA in the header, 0.77 uA
+in the switch, 1.63 uA in the rest of VDD and 1.95 uA on VDDC, against 118.8 uA before.
+
+The drawn prescaler divides by 4 at 2 GHz at every corner but no longer at 3 GHz at
+ss_hot and ss_cold, because ring1's clocked columns sit in the shared front and its
+internal nodes reach it on Metal4 (5.96 fF against 2.96 fF). 2 GHz is above the 1.28
+GHz that the mesh reaches at ff_cold.
+
+### Failures met while drawing
+
+- A loop variable named `flop` overwrote the flop pitch that the rank's points are
+  computed from, so the word drops moved to k squared and mode_in was shorted to c2.
+  The loop variables were renamed.
+- `load` read the views of the last run from `build/layout`, so removed shapes came
+  back. The script deletes its own cells' views first.
+- The mode lines on Metal4 crossed a Metal4 supply line inside a copy, which shorted
+  mode to VDDP. They now pass the copy row on Metal5.
+- TopVia1 and TopVia2 areas of 0.6 and 1.8 um gave no cuts at all, so DRC was clean
+  and LVS found the rails open. The areas are now 1.0 and 2.4 um.
+- A 0.4 um pad and a 0.3 um wire between two pads left Metal2 notches. Such jogs are
+  drawn 0.4 um wide.
+- The prescaler's links on Metal3 crossed the right side's word tracks in the
+  top-right corner. They stay on Metal2 under the tracks.
+- The VDDP ring on Metal3 crossed the s1 link. It runs on Metal4 along the top side.
+- The header's NMOS gate strap ran within 0.14 um of the drain column (M1.b) and its
+  PMOS gate via sat 0.21 um from the columns. The strap now leaves downward first and
+  the via sits above the strap.
+- TopVia1 areas equal to their TopMetal1 shape broke TV1.d, because Magic adds only a
+  0.1 um border round the cuts. Via areas are inset 0.35 um.
+- The grid's VDDM top plates left a 1.6 um TopMetal1 notch, and the header's VDD patch
+  sat 1.4 um from the MIM top plate (TM1.b). A bridge fills the notch and the patch
+  was lowered.
+- The kit MIM cell has its origin at the plate centre, so the first switch placed its
+  via on the bottom plate (MIM.i). It is placed by its centre now.
+- Magic moved the copies' VDD and VSS labels onto the tie contacts. They are labelled
+  at the rail ends.
+- An NMOS of the switch sat 0.3 um from a substrate tie (pSD.j). It moved to 0.33 um.
+- The prescaler bench counted from the third rise of s1, which glitches during the
+  supply ramp, and gave wrong ratios. It counts clock edges from 6 ns on.
+- The rail estimate read the kit's technology LEF and took a via's layer line for a
+  layer definition, which overwrote Metal1. Only blocks whose next line is TYPE are
+  read as layers.
+- An extraction can swap drain and source of the header's fingers, which would cancel
+  their currents in a sum. The supply and model benches add each finger's magnitude.
+- The prescaler's routing of ring1 to the front on Metal4 cost it 3 GHz at the slow
+  corners, as above, and half1 was moved next to ring1 (s1_n 12.0 to 10.5 fF).
+
+### Phase yield
+
+`make yield YIELD_JOBS=5` ran the phase bench at ss_cold with 300 fixed mismatch
+seeds on the whole extraction, outside CI (93 minutes of wall time on 5 jobs):
+
+| mode | samples | mean (deg) | sigma (deg) | mean + 3 sigma (deg) | above 4 deg | worst (deg) |
+|---|---|---|---|---|---|---|
+| m3 | 300 | 1.865 | 0.471 | 3.278 | 0 of 300 | 3.857 (sample 4) |
+| m5 | 300 | 1.969 | 0.497 | 3.460 | 0 of 300 | 3.783 (sample 66) |
+
+Both modes keep mean plus three sigma within the 4 deg of the phase rows, against
+4.29 to 4.30 deg estimated from 12 seeds on a640e68, so no device was resized for
+yield. The 12 seeds of `signoff sim signoff/frecon.toml phase --corner ss_cold` gave 2.36 and
+2.61 deg at worst on the same extraction.
+
+### Cost of the whole run
+
+The clean-clone `.ci/run` of this version took 76 minutes of wall time and 348 CPU
+minutes (`/usr/bin/time`, user 346.3 and system 2.0 minutes), on 8 cores that a 5-job
+yield run shared for its first 48 minutes, so the figure is above what an idle machine
+would give, and it was not measured idle. KLU now solves every bench deck, which cut
+freq by 22%, fastslow by 23% and a phase sample by 15% at tt (one core each, `signoff
+sim ... --corner tt -j 1`, extracted core). The wall time of each bench in that run,
+summed over its corners and samples from its run folders, was:
+
+| bench | minutes |
+|---|---|
+| reading_m3 | 104.0 |
+| reading_m5 | 101.3 |
+| startup | 96.3 |
+| phase | 71.8 |
+| freq | 15.5 |
+| model | 13.0 |
+| flow | 7.3 |
+| fastslow | 4.1 |
+| ctrl | 2.7 |
+| supply | 2.2 |
+| startup_enable | 0.9 |
+| standby | 0.8 |
+
+The sum exceeds the CPU time because the benches waited for cores. The two reading
+benches and the start-up bench take most of it, and none was shortened, so the 170 CPU
+minute aim is not met and `signoff/pending` lists it.
