@@ -133,16 +133,25 @@ for {set q 0} {$q < 4} {incr q} {
     }
 }
 
-# Decouple VDDM to VSS inside the VDDM ring, clear of the core's n0 and n4 lines on metal5
-# The bottom plates join the VDDM ring, and the top plates the VSS bars through the
-# centre. The top-left plate stops short of the VDDM feed.
-plate vddm_inner[llength $mims] -29.6 0.6 -0.6 28.4
-plate vddm_inner[llength $mims] 0.6 10.75 29.6 29.6
-plate vddm_inner[llength $mims] 0.6 0.6 16.45 10.75
-plate vddm_inner[llength $mims] 17.05 0.6 29.6 9.25
-rect metal6 1.4 9.9 15.65 11.6
-plate vddm_inner[llength $mims] -29.6 -29.6 -5.6 -0.6
-plate vddm_inner[llength $mims] 0.6 -29.6 29.6 -0.6
+# Decouple VDDM to VSS inside the VDDM ring, with the core's quarter-turn symmetry
+# The plates are given for the first quarter and drawn turned in all four, so every
+# node's wiring in the channel sees the same plate above it. The holes keep 2 um
+# round the core's n4 line on metal5 (first quarter) and its n0 line (third quarter,
+# turned back here); each hole is repeated in every quarter. One outer edge of each
+# quarter stops 1.2 um short of the ring, which keeps the top-left top plate clear of
+# the VDDM feed. Bottom plates reach the VDDM ring or abut a plate that does; top
+# plates reach the VSS bars through the centre or a bridge on topmetal1.
+foreach {x1 y1 x2 y2} {0.6 0.6 15.05 12.15  15.05 0.6 28.4 7.85  7.0 12.15 28.4 29.6} {
+    for {set q 0} {$q < 4} {incr q} {
+        lassign [turn $q $x1 $y1] a b
+        lassign [turn $q $x2 $y2] c d
+        plate vddm_inner[llength $mims] $a $b $c $d
+    }
+}
+for {set q 0} {$q < 4} {incr q} {
+    qrect $q metal6 7.8 11.3 14.25 13.0
+    qrect $q metal6 14.25 1.4 15.85 7.05
+}
 
 # Place the header in the top-left corner square
 getcell hdr child 0 0 parent $header_x $header_y

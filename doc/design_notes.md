@@ -904,8 +904,26 @@ m5) at tt and 0.57 and 1.08 deg at ff_cold. Between the two runs the prescaler s
 grew to 64 um and the grid's VDDM decoupling moved inside its ring over the core, where
 its Metal5 plates and VSS bars sit over the core's node wiring. The m5 step rose by
 0.37 deg at tt, so the row is met with 0.01 deg to spare and ff_cold exceeds the 1.0
-deg budget. This was not traced further: the node loads under the plates were not
-extracted apart, and `signoff/pending` lists it.
+deg budget.
+
+**The inner VDDM plates loaded n4 and n0 more than the other nodes.** Symptom: the m5
+step without mismatch rose from 0.62 to 0.99 deg at tt and to 1.08 deg at ff_cold
+when the grid's VDDM plates moved inside the VDDM ring. Cause: the six plates were cut
+round the core's two Metal5 lines (n4 in the first quarter, n0 in the third) with
+0.6 um gaps and no common pattern, so each quarter covered the channel differently and
+the n4 line ran 0.6 um from plate edges on both sides. Node capacitance from the
+extraction of `signoff sim signoff/frecon_analog.toml part --corner ff_cold`, less that
+of `signoff sim signoff/con_core.toml core_step --corner ff_cold` (the core alone),
+rose by 4.93 fF on n4 and 4.17 fF on n0 against 3.39 to 4.08 fF on the other ten.
+Fix: the plates are given once for the first quarter and drawn turned in all four,
+with 2 um holes round both lines repeated in every quarter, and one bridge on
+TopMetal1 for each pair of abutting top plates. The rise is now 3.06 to 3.62 fF on
+every node (n4 3.44, n0 3.24), and the VDDM decoupling of the grid fell from 5.27 to
+4.23 pF. The step without mismatch (m3, m5) is now 0.42 and 0.70 deg at tt, 0.39 and
+0.56 at ss_hot, 0.47 and 0.56 at ss_cold, and 0.44 and 0.79 at ff_cold (`signoff sim
+signoff/frecon_analog.toml part --corner C`, extracted part, one run each). The
+third node of each side (n2, n5, n8, n11) still rises about 0.4 fF more than the
+others; this was not traced.
 
 The extraction holds no resistance, so the skew above is the spread of the leaf
 loads alone. The root track is 0.3 um of Metal3 and reaches the farthest leaf after
@@ -919,7 +937,7 @@ The core's three Metal1 rings are dropped to Metal5 by 396 via stacks. Over the 
 Metal5 and TopMetal2 ring follows each core rail, and TopMetal1 spokes at side-local
 x -4.5 (VSS), 8.5 (VDD), 21.5 (VSS) and 34.5 (VDDC) cross the tap band to outer rings
 (VSS and VDDC on TopMetal2, VDD on TopMetal1) with pins on all four sides. The rank
-and buffer rails stack up to the spokes above them. The grid carries 5.27 pF of MIM
+and buffer rails stack up to the spokes above them. The grid carries 4.23 pF of MIM
 from VDDM to VSS and 0.72 pF from VDD to VSS, and the header's own MIM adds 0.94 pF
 on VDDM.
 
