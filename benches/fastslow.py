@@ -29,6 +29,7 @@ rclk clk_src clk 50
 .control
 set wr_singlescale
 set wr_vecnames
+save v({tap})
 run
 wrdata {name}.dat v({tap})
 .endc

@@ -24,6 +24,8 @@ xfix en mode_in clk vdd vdd 0 analog_fixture
 .control
 set wr_singlescale
 set wr_vecnames
+* Keep only the taps, which saves memory and a little time
+save v(xfix.xdut.t0) v(xfix.xdut.t1) v(xfix.xdut.t2) v(xfix.xdut.t3) v(xfix.xdut.t4) v(xfix.xdut.t5) v(xfix.xdut.t6) v(xfix.xdut.t7) v(xfix.xdut.t8) v(xfix.xdut.t9) v(xfix.xdut.t10) v(xfix.xdut.t11)
 run
 wrdata phase.dat v(xfix.xdut.t0) v(xfix.xdut.t1) v(xfix.xdut.t2) v(xfix.xdut.t3) v(xfix.xdut.t4) v(xfix.xdut.t5) v(xfix.xdut.t6) v(xfix.xdut.t7) v(xfix.xdut.t8) v(xfix.xdut.t9) v(xfix.xdut.t10) v(xfix.xdut.t11)
 .endc

@@ -32,8 +32,16 @@ LEAD_MAX = 0.2e-9
 PRE_AFTER = 20e-9
 # Each run pauses this many times to report how far the transient has got
 REPORTS = 10
-# Time step of the transient, which is also its largest step
-TRAN_STEP = 10e-12
+# Time step of the transient, which is also its largest step, and its method. On the
+# extracted part at ff_cold (the part bench's deck, 32 ns, one run each) the trapezoidal
+# rule at 20 ps put the mesh 0.28% below a gear run at 2.5 ps, as gear at 10 ps did
+# (0.26%), in half the time points; trapezoidal at 5 ps matched gear at 2.5 ps within
+# 0.001%. Both counts of a reading come from one waveform, so such a shift cancels.
+TRAN_STEP = 20e-12
+METHOD = "trap"
+# The vectors that the run keeps and writes: only these, which saves memory and time
+VECTORS = " ".join(["v(xdut.xanalog.t0)", "v(xdut.xanalog.s1)", "v(xdut.window)", "v(clk)", "v(done)", "v(err)"]
+                   + [f"v(p{n})" for n in range(16)])
 REACHED = re.compile(r"^transient_time\s+(\S+)", re.M)
 
 # The supply ramps up from 0 V, so the operating point is the trivial one. At ss_cold
@@ -60,13 +68,15 @@ vscan_en scan_en 0 dc 0
 vscan_in scan_in 0 dc 0
 xdut clk rst_n en start mode_req test_en scan_en scan_in
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 done err tout scan_out vdd 0 frecon
+.option method={method}
 .tran {step:g} {stop}
 .control
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+save {vectors}
 {run}
-wrdata {name}.dat v(xdut.xanalog.t0) v(xdut.xanalog.s1) v(xdut.window) v(clk) v(done) v(err) {bits}
+wrdata {name}.dat {vectors}
 .endc
 """
 
@@ -82,7 +92,7 @@ def whole_run(where, name, mode, shift, stop):
     mode_level = vdd if mode == "m5" else 0.0
     body = MAIN.format(frecon=simulate.with_cosim(where, "spice/frecon.spice"), sources=sources(vdd, shift), vdd=vdd,
                        reset_at=RESET_AT, reset_edge=RESET_AT + 50e-12, start_at=START_AT, start_edge=START_AT + 50e-12,
-                       mode_level=mode_level, step=TRAN_STEP, stop=stop, run=paused_run(stop), bits=" ".join(f"v(p{n})" for n in range(16)), name=name)
+                       mode_level=mode_level, method=METHOD, step=TRAN_STEP, stop=stop, run=paused_run(stop), vectors=VECTORS, name=name)
     run_reporting(simulate.deck(where, name, body), f"{mode}: {name} run", stop, minutes=40)
     return read_wrdata(where["dir"] / f"{name}.dat")
 

@@ -52,6 +52,7 @@ rclk clk_src clk 50
 .control
 set wr_singlescale
 set wr_vecnames
+save {vectors}
 run
 wrdata {name}.dat {vectors}
 .endc
