@@ -28,6 +28,12 @@ STOP_STATE = 14e-9
 STATE_PERIODS = 8
 NAMED_PERIODS = 9
 SWING = 0.75
+# Largest time step and method. The trapezoidal rule at 40 ps gave the figures of gear
+# at 20 ps (settle 4.430 against 4.428 ns and named states 4.846 against 4.843 ns at
+# ss_hot, 1.828 against 1.826 and 1.930 against 1.923 ns at ff_cold, every run of
+# `signoff sim ... startup --corner C`) in 36% and 23% less CPU time.
+TRAN_STEP = "40p"
+METHOD = "trap"
 WINDING_SPAN = 4e-9
 OUTER = [f"n{k}" for k in range(12)]
 INNER = ["p1", "p2", "l3", "l5"]
@@ -48,7 +54,8 @@ vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk clk_src clk 50
 {fixture}
 {ic}
-.tran 20p {stop}{uic}
+.option method={method}
+.tran {step} {stop}{uic}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -103,7 +110,7 @@ def one_start(where, name, mode, state, longest=None):
     probes = [f"v({net(where, node)})" for node in OUTER + INNER + TAPS + ["vddm"]]
     # Start the given states from their .ic values with no operating point, which at
     # ss_cold failed to converge from some states. Nets not named start at 0 V.
-    body = FIXTURE.format(root=simulate.ROOT, fixture=simulate.FIXTURE, vdd=vdd, supply=supply, en=en, mode=f"dc {level}", ic=ic, stop=stop, name=name,
+    body = FIXTURE.format(root=simulate.ROOT, fixture=simulate.FIXTURE, vdd=vdd, supply=supply, en=en, mode=f"dc {level}", ic=ic, method=METHOD, step=TRAN_STEP, stop=stop, name=name,
                           vectors=" ".join(probes), uic="" if state is None else " uic")
     simulate.run(simulate.deck(where, name, body))
     time, vectors = read_wrdata(where["dir"] / f"{name}.dat")
