@@ -264,7 +264,8 @@ lists it.
      - serious
      - 396 via stacks from the rings to Metal5, a Metal5 and TopMetal2 ring over each
        core rail, TopMetal1 spokes over the tap band to outer rings with pins on all
-       four sides, and 6.9 pF of MIM decoupling (``layout/grid.tcl``).
+       four sides, and 5.9 pF of MIM decoupling (``layout/grid.tcl``), the plates
+       inside the VDDM ring drawn with the core's quarter-turn symmetry.
      - ``layout/rails.py`` with ``tests/test_rails.py`` (worst gradient between sites
        0.43 mV at ff_cold, 0.43 of the Metal1 current density limit), and the core
        step with the rails as resistors, run once outside CI

@@ -25,12 +25,18 @@ Xvddm_cap1_0 VDDM VSS cap_cmim w=3.3u l=24.1u
 Xvddm_cap1_1 VDDM VSS cap_cmim w=3.3u l=24.1u
 Xvddm_cap1_2 VDDM VSS cap_cmim w=3.3u l=24.1u
 Xvddm_cap1_3 VDDM VSS cap_cmim w=3.3u l=24.1u
-Xvddm_cap2 VSS VDDM cap_cmim w=27.8u l=27.8u $ inside the VDDM ring, round the VSS bars
-Xvddm_cap3 VSS VDDM cap_cmim w=27.8u l=26.6u
-Xvddm_cap4 VSS VDDM cap_cmim w=22.8u l=27.8u
-Xvddm_cap5 VSS VDDM cap_cmim w=27.8u l=17.65u
-Xvddm_cap6 VSS VDDM cap_cmim w=14.65u l=8.95u
-Xvddm_cap7 VSS VDDM cap_cmim w=11.35u l=7.45u
+Xvddm_cap2 VSS VDDM cap_cmim w=13.25u l=10.35u $ inside the VDDM ring, the same three plates turned into each quarter
+Xvddm_cap3 VSS VDDM cap_cmim w=10.35u l=13.25u
+Xvddm_cap4 VSS VDDM cap_cmim w=13.25u l=10.35u
+Xvddm_cap5 VSS VDDM cap_cmim w=10.35u l=13.25u
+Xvddm_cap6 VSS VDDM cap_cmim w=12.15u l=6.05u
+Xvddm_cap7 VSS VDDM cap_cmim w=6.05u l=12.15u
+Xvddm_cap8 VSS VDDM cap_cmim w=12.15u l=6.05u
+Xvddm_cap9 VSS VDDM cap_cmim w=6.05u l=12.15u
+Xvddm_cap10 VSS VDDM cap_cmim w=20.2u l=16.25u
+Xvddm_cap11 VSS VDDM cap_cmim w=16.25u l=20.2u
+Xvddm_cap12 VSS VDDM cap_cmim w=20.2u l=16.25u
+Xvddm_cap13 VSS VDDM cap_cmim w=16.25u l=20.2u
 Xvdd_cap0_0 VDD VSS cap_cmim w=17u l=3.1u $ between the VDD and VSS rings, clear of the spokes
 Xvdd_cap0_1 VDD VSS cap_cmim w=17u l=3.1u
 Xvdd_cap1_0 VDD VSS cap_cmim w=3.1u l=17u

@@ -143,7 +143,7 @@ every tap, and the flops of each side sit in one rank cell with their clock leaf
 the 12 taps carry 6.01 to 6.19 fF of wiring (spread 0.18 fF) and the five leaves the
 same clock wire. The words and q run on concentric Metal3 tracks to pins on the bottom
 edge. A TopMetal grid ties every site's rails to rings with pins on all four sides,
-with 6.9 pF of MIM decoupling, and the header sits in the top-left corner. The part is
+with 5.9 pF of MIM decoupling, and the header sits in the top-left corner. The part is
 180 x 180 um (32,427 um2).
 
 | block | script | size |

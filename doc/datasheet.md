@@ -225,5 +225,5 @@ with its pins on the bottom edge and its supply rings on all four sides.
 The 12 taps carry 6.01 to 6.19 fF of wiring each (spread 0.18 fF) and the five clock
 leaves the same wire, from `signoff sim signoff/frecon_analog.toml part --corner tt`
 (extracted part). The grid keeps the estimated supply gradient between sites within
-0.43 mV at ff_cold and holds 6.9 pF of decoupling. The controller is a separate block
+0.43 mV at ff_cold and holds 5.9 pF of decoupling. The controller is a separate block
 of 265.6 by 265.6 um from the kit's stock OpenROAD flow.

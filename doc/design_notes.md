@@ -875,7 +875,7 @@ The part is 180 x 180 um (32,427 um2).
 | capture rank | 5 rank cells of 4 flops, leaf buffer and tie (56.2 x 4.5 um), q buffer | 1,270 |
 | header | PMOS, inv_4, discharge NMOS, MIM over them (30 x 30 um) | 900 |
 | prescaler switch | PMOS 64 um, inverter, discharge NMOS, MIM (20 x 16 um) | 320 |
-| grid | rings, spokes and 6.9 pF of MIM decoupling, over the rest | |
+| grid | rings, spokes and 5.9 pF of MIM decoupling, over the rest | |
 
 ### Tap sites and clock
 
@@ -1015,6 +1015,10 @@ GHz that the mesh reaches at ff_cold.
   read as layers.
 - An extraction can swap drain and source of the header's fingers, which would cancel
   their currents in a sum. The supply and model benches add each finger's magnitude.
+- The inner VDDM plates were redrawn in the layout but not in
+  `spice/frecon_analog.spice`, whose single plate list still summed 2852.5 um2 against
+  the 2155.6 um2 drawn, and LVS of the part failed in the clean-clone run. `signoff sim`
+  does not run LVS. The schematic now lists the twelve plates as drawn.
 - The prescaler's routing of ring1 to the front on Metal4 cost it 3 GHz at the slow
   corners, as above, and half1 was moved next to ring1 (s1_n 12.0 to 10.5 fF).
 
