@@ -198,7 +198,10 @@ lists it.
        timed on the extracted core. The run on the extracted core took 190 CPU
        minutes with 8 jobs on 8 cores, and the run after the phase resizing
        234 CPU minutes, so the budget is still missed. The two reading
-       benches alone take about 100.
+       benches alone took about 100. On the whole drawn part, after the
+       reading and start-up benches moved to the trapezoidal rule at twice
+       the step and every run kept only its written vectors, the run took
+       330 CPU minutes alone on 8 cores, still about twice the budget.
      - CPU times in ``doc/design_notes.md`` (Simulation cost).
    * - 19
      - The m3 phase window opened 5.0 ns after enable while the slowest start
@@ -287,7 +290,7 @@ lists it.
      - The prescaler and its copies sit on VDDP, which a 64 um PMOS switches off
        with en while a small NMOS discharges it (``xschem/psw.sch``,
        ``layout/psw.tcl``).
-     - Row ``idd_en_low`` (9.11 uA, bench ``standby``), the freq bench's prescaler
+     - Row ``idd_en_low`` (9.10 uA, bench ``standby``), the freq bench's prescaler
        delays and margins, and the switch drop and wake-up rows of
        ``signoff/tspc.toml``.
    * - 26

@@ -42,20 +42,20 @@ gives the worst figure of the a640e68 run, where only the core was drawn.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | margin | a640e68 |
 |---|---|---|---|---|---|---|---|
-| freq_m3 (GHz) | 0.5 to 3 | 0.816 | 0.514 | 0.609 | 1.215 | 3% | 0.542 |
-| freq_m5 (GHz) | 0.5 to 3 | 0.814 | 0.513 | 0.608 | 1.212 | 3% | 0.541 |
-| read_err_m3 (%) | at most 0.2 | 0.025 | 0.052 | 0.021 | 0.028 | 74% | 0.024 |
-| read_err_m5 (%) | at most 0.2 | 0.009 | 0.021 | 0.006 | 0.018 | 90% | 0.029 |
-| startup (ns) | at most 10 | 2.87 | 4.79 | 4.45 | 1.88 | 52% | 4.09 |
-| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 3.19 | 68% | 2.72 |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | 3.24 | 3.41 | 3.86 | 3.00 | 4% | 3.59 |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.22 | 3.41 | 3.77 | 3.17 | 6% | 3.58 |
-| fast_slow (%) | at least 20 | 36.6 | | | | 83% | 36.2 |
-| supply_current (mA) | at most 2 | 1.837 | | | | 8% | 1.829 |
-| idd_en_low (uA), ff at 1.32 V and 125 C | at most 10 | | | | 9.11 | 9% | 118.8 (no row) |
-| mode_gate_m3, m5 | at least 10 | 8.1e6, 4.7e7 | 6.7e5, 2.3e6 | 2.0e10, 3.7e11 | 4.2e7, 2.1e8 | large | 6.0e5 |
-| model_m3 (%) | at most 2 | 0.061 | 0.030 | 0.060 | 0.080 | 96% | 0.094 |
-| model_m5 (%) | at most 2 | 0.065 | 0.025 | 0.062 | 0.077 | 96% | 0.082 |
+| freq_m3 (GHz) | 0.5 to 3 | 0.821 | 0.517 | 0.613 | 1.222 | 3.5% | 0.542 |
+| freq_m5 (GHz) | 0.5 to 3 | 0.820 | 0.517 | 0.612 | 1.220 | 3.4% | 0.541 |
+| read_err_m3 (%) | at most 0.2 | 0.026 | 0.013 | 0.003 | 0.010 | 87% | 0.024 |
+| read_err_m5 (%) | at most 0.2 | 0.020 | 0.030 | 0.033 | 0.001 | 83% | 0.029 |
+| startup (ns) | at most 10 | 2.71 | 4.43 | 4.38 | 1.83 | 56% | 4.09 |
+| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 3.06 | 69% | 2.72 |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 2.70 | 2.83 | 3.04 | 2.57 | 24% | 3.59 |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 2.95 | 3.07 | 3.35 | 2.72 | 16% | 3.58 |
+| fast_slow (%) | at least 20 | 36.5 | | | | 83% | 36.2 |
+| supply_current (mA) | at most 2 | 1.842 | | | | 8% | 1.829 |
+| idd_en_low (uA), ff at 1.32 V and 125 C | at most 10 | | | | 9.10 | 9% | 118.8 (no row) |
+| mode_gate_m3, m5 | at least 10 | 8.4e6, 4.6e7 | 6.9e5, 2.3e6 | 2.0e10, 3.7e11 | 4.3e7, 2.1e8 | large | 6.0e5 |
+| model_m3 (%) | at most 2 | 0.069 | 0.031 | 0.065 | 0.080 | 96% | 0.094 |
+| model_m5 (%) | at most 2 | 0.062 | 0.027 | 0.065 | 0.080 | 96% | 0.082 |
 | ctrl_bench, failures | 0 | 0 | | | | met | 0 |
 | ctrl_reset, unknown outputs | 0 | 0 | | | | met | 0 |
 | flow_violations | 0 | 0 | | | | met | 0 |
@@ -65,15 +65,17 @@ gives the worst figure of the a640e68 run, where only the core was drawn.
 The stretch rows (phase within 2 deg) are missed, and every other row is met. The
 phase rows at 12 seeds have little margin at ss_cold, so the phase step was also run
 with 300 seeds there, outside CI (`make yield`): mean plus three sigma is 3.28 deg in
-m3 and 3.46 deg in m5, and none of the 300 samples exceeds 4 deg. The slowest corner
-now runs 3% above the 0.5 GHz floor, because each tap carries about 6 fF of drawn
+m3 and 3.46 deg in m5, and none of the 300 samples exceeds 4 deg (run on the part
+before its inner VDDM plates were redrawn, which lowered the step without mismatch;
+not run again). The slowest corner
+now runs 3.4% above the 0.5 GHz floor, because each tap carries about 6 fF of drawn
 wiring where the benches of a640e68 gave it 2 fF.
 
 `signoff run signoff/frecon_analog.toml` signs off the drawn part alone: zero DRC
 errors, an LVS match, a tap load spread of 0.17 fF (at most 0.5 fF), a leaf clock skew of
-0.53 ps at ff_cold (at most 5 ps, capacitance only) and a tap step without mismatch of
-0.99 deg at tt (at most 1 deg; 1.08 deg at ff_cold, outside the row but over the
-systematic budget, see `signoff/pending`).
+0.55 ps at ff_cold (at most 5 ps, capacitance only) and a tap step without mismatch of
+0.70 deg at tt (at most 1 deg; 0.56 to 0.79 deg at the other corners in one run each
+of `signoff sim`, within the 1.0 deg systematic budget).
 The planted faults of frecon (crossed mode lines in the layout and schematic, a
 narrow header in the schematic, the counter read in the wrong prescaler state) are
 caught, the layout faults of con_core (n4 padded like the plain nodes) and of the part
@@ -196,8 +198,8 @@ core and on the whole part with `layout/kit_rules.py`: every N+ area outside a w
 runs the controller through the kit's OpenROAD flow to a routed layout under
 `build/flow/` and prints its violations and slack (about 5 CPU minutes). `make
 signoff` runs the whole sign-off of frecon, and `signoff run signoff/con_core.toml`
-signs off the drawn core alone. The whole `.ci/run` took 76 minutes and 348 CPU minutes
-on 8 shared cores. `make crossings` runs the
+signs off the drawn core alone. The whole `.ci/run` took 62 minutes and 330 CPU minutes
+alone on 8 cores (the aim is 170, see `signoff/pending`). `make crossings` runs the
 shortest bench of each block at the crossings of the specification's ranges, outside
 CI. `make yield` runs the phase bench at ss_cold with 300 fixed mismatch seeds
 (`YIELD_SAMPLES`, `YIELD_JOBS`), outside CI, and `meas/yield.py` prints the mean, sigma,

@@ -17,8 +17,8 @@ taps and the prescaler at both edges of the window.
 
 ## How a reading works
 
-1. Raise en. The header turns the mesh on, and the mesh settles within 4.8 ns at
-   every sign-off corner (4.79 ns at ss_hot, the startup row in Results).
+1. Raise en. The header turns the mesh on, and the mesh settles within 4.5 ns at
+   every sign-off corner (4.43 ns at ss_hot, the startup row in Results).
 2. Choose the mode on mode_req and raise start. The controller synchronizes start and
    takes the mode, waits until it has seen en high at two clk edges in a row (so en
    has been high for more than 20 ns), and then lets the mesh settle for two clk
@@ -92,7 +92,7 @@ picoseconds are the least over both modes and both bits, less the window, from t
 bench of the a640e68 sign-off run, where only the core was drawn. The taps run at a duty
 of about 55%, and the controller bench sweeps each corner's delays at that duty. On the
 drawn part the freq bench of Results gives s 119.3, 191.6, 198.7 and 78.2 ps after t6
-rises and s_half 231.4, 368.9, 356.1 and 158.4 ps after t6 falls (tt, ss_hot, ss_cold,
+rises and s_half 231.6, 363.7, 356.3 and 158.2 ps after t6 falls (tt, ss_hot, ss_cold,
 ff_cold), before the window is taken off; the table was not worked out again from them.
 
 | corner | f (GHz) | duty of t6 (%) | window w (ps) | s after r = 4 | s before r = 0 | s_half after r = 11 | s_half before r = 5 |
@@ -145,20 +145,20 @@ gives the worst figure of the a640e68 run, where only the core was drawn.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | margin | a640e68 |
 |---|---|---|---|---|---|---|---|
-| freq_m3 (GHz) | 0.5 to 3 | 0.816 | 0.514 | 0.609 | 1.215 | 3% | 0.542 |
-| freq_m5 (GHz) | 0.5 to 3 | 0.814 | 0.513 | 0.608 | 1.212 | 3% | 0.541 |
-| read_err_m3 (%) | at most 0.2 | 0.025 | 0.052 | 0.021 | 0.028 | 74% | 0.024 |
-| read_err_m5 (%) | at most 0.2 | 0.009 | 0.021 | 0.006 | 0.018 | 90% | 0.029 |
-| startup (ns) | at most 10 | 2.87 | 4.79 | 4.45 | 1.88 | 52% | 4.09 |
-| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 3.19 | 68% | 2.72 |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | 3.24 | 3.41 | 3.86 | 3.00 | 4% | 3.59 |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | 3.22 | 3.41 | 3.77 | 3.17 | 6% | 3.58 |
-| fast_slow (%) | at least 20 | 36.6 | | | | 83% | 36.2 |
-| supply_current (mA) | at most 2 | 1.837 | | | | 8% | 1.829 |
-| idd_en_low (uA), ff at 1.32 V and 125 C | at most 10 | | | | 9.11 | 9% | 118.8 (no row) |
-| mode_gate_m3, m5 | at least 10 | 8.1e6, 4.7e7 | 6.7e5, 2.3e6 | 2.0e10, 3.7e11 | 4.2e7, 2.1e8 | large | 6.0e5 |
-| model_m3 (%) | at most 2 | 0.061 | 0.030 | 0.060 | 0.080 | 96% | 0.094 |
-| model_m5 (%) | at most 2 | 0.065 | 0.025 | 0.062 | 0.077 | 96% | 0.082 |
+| freq_m3 (GHz) | 0.5 to 3 | 0.821 | 0.517 | 0.613 | 1.222 | 3.5% | 0.542 |
+| freq_m5 (GHz) | 0.5 to 3 | 0.820 | 0.517 | 0.612 | 1.220 | 3.4% | 0.541 |
+| read_err_m3 (%) | at most 0.2 | 0.026 | 0.013 | 0.003 | 0.010 | 87% | 0.024 |
+| read_err_m5 (%) | at most 0.2 | 0.020 | 0.030 | 0.033 | 0.001 | 83% | 0.029 |
+| startup (ns) | at most 10 | 2.71 | 4.43 | 4.38 | 1.83 | 56% | 4.09 |
+| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 3.06 | 69% | 2.72 |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 2.70 | 2.83 | 3.04 | 2.57 | 24% | 3.59 |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 2.95 | 3.07 | 3.35 | 2.72 | 16% | 3.58 |
+| fast_slow (%) | at least 20 | 36.5 | | | | 83% | 36.2 |
+| supply_current (mA) | at most 2 | 1.842 | | | | 8% | 1.829 |
+| idd_en_low (uA), ff at 1.32 V and 125 C | at most 10 | | | | 9.10 | 9% | 118.8 (no row) |
+| mode_gate_m3, m5 | at least 10 | 8.4e6, 4.6e7 | 6.9e5, 2.3e6 | 2.0e10, 3.7e11 | 4.3e7, 2.1e8 | large | 6.0e5 |
+| model_m3 (%) | at most 2 | 0.069 | 0.031 | 0.065 | 0.080 | 96% | 0.094 |
+| model_m5 (%) | at most 2 | 0.062 | 0.027 | 0.065 | 0.080 | 96% | 0.082 |
 | ctrl_bench, failures | 0 | 0 | | | | met | 0 |
 | ctrl_reset, unknown outputs | 0 | 0 | | | | met | 0 |
 | flow_violations | 0 | 0 | | | | met | 0 |
@@ -168,15 +168,17 @@ gives the worst figure of the a640e68 run, where only the core was drawn.
 The stretch rows (phase within 2 deg) are missed, and every other row is met. The
 phase rows at 12 seeds have little margin at ss_cold, so the phase step was also run
 with 300 seeds there, outside CI (`make yield`): mean plus three sigma is 3.28 deg in
-m3 and 3.46 deg in m5, and none of the 300 samples exceeds 4 deg. The slowest corner
-now runs 3% above the 0.5 GHz floor, because each tap carries about 6 fF of drawn
+m3 and 3.46 deg in m5, and none of the 300 samples exceeds 4 deg (run on the part
+before its inner VDDM plates were redrawn, which lowered the step without mismatch;
+not run again). The slowest corner
+now runs 3.4% above the 0.5 GHz floor, because each tap carries about 6 fF of drawn
 wiring where the benches of a640e68 gave it 2 fF.
 
 `signoff run signoff/frecon_analog.toml` signs off the drawn part alone: zero DRC
 errors, an LVS match, a tap load spread of 0.17 fF (at most 0.5 fF), a leaf clock skew of
-0.53 ps at ff_cold (at most 5 ps, capacitance only) and a tap step without mismatch of
-0.99 deg at tt (at most 1 deg; 1.08 deg at ff_cold, outside the row but over the
-systematic budget, see `signoff/pending`).
+0.55 ps at ff_cold (at most 5 ps, capacitance only) and a tap step without mismatch of
+0.70 deg at tt (at most 1 deg; 0.56 to 0.79 deg at the other corners in one run each
+of `signoff sim`, within the 1.0 deg systematic budget).
 The planted faults of frecon (crossed mode lines in the layout and schematic, a
 narrow header in the schematic, the counter read in the wrong prescaler state) are
 caught, the layout faults of con_core (n4 padded like the plain nodes) and of the part
@@ -202,8 +204,9 @@ The points are the 12 mismatch samples of rows phase_m3 and phase_m5 at each cor
 
 ![start from enable in mode m5 at ss_hot](startup_ss_hot.png)
 
-The start from enable in mode m5 at ss_hot settles 4.79 ns after en rises, which is
-the startup row at ss_hot and the slowest start of all (extracted part).
+The start from enable in mode m5 at ss_hot settles 4.43 ns after en rises, which is
+the startup row at ss_hot and the slowest start from enable; the named states at
+ss_hot settle within 4.85 ns (extracted part).
 
 ![supply current by block](supply_current.png)
 

@@ -898,7 +898,7 @@ From `signoff sim signoff/frecon_analog.toml part --corner tt` (extracted part):
 | leaf clock skew at tt (ps) | 0.64 | 5 |
 | step error without mismatch, m3 and m5 (deg) | 0.40, 0.62 | 1.0 |
 
-The clean-clone `.ci/run` gave a tap load spread of 0.168 fF, a skew of 0.77 ps at tt
+An earlier clean-clone `.ci/run` gave a tap load spread of 0.168 fF, a skew of 0.77 ps at tt
 and 0.53 ps at ff_cold, and a step error without mismatch of 0.54 and 0.99 deg (m3,
 m5) at tt and 0.57 and 1.08 deg at ff_cold. Between the two runs the prescaler switch
 grew to 64 um and the grid's VDDM decoupling moved inside its ring over the core, where
@@ -923,7 +923,8 @@ every node (n4 3.44, n0 3.24), and the VDDM decoupling of the grid fell from 5.2
 0.56 at ss_hot, 0.47 and 0.56 at ss_cold, and 0.44 and 0.79 at ff_cold (`signoff sim
 signoff/frecon_analog.toml part --corner C`, extracted part, one run each). The
 third node of each side (n2, n5, n8, n11) still rises about 0.4 fF more than the
-others; this was not traced.
+others; this was not traced. The clean-clone `.ci/run` of this version gave 0.70 deg
+at tt (row part_step), a skew of 0.55 ps at ff_cold and a tap load spread of 0.168 fF.
 
 The extraction holds no resistance, so the skew above is the spread of the leaf
 loads alone. The root track is 0.3 um of Metal3 and reaches the farthest leaf after
@@ -1039,29 +1040,56 @@ yield. The 12 seeds of `signoff sim signoff/frecon.toml phase --corner ss_cold` 
 
 ### Cost of the whole run
 
-The clean-clone `.ci/run` of this version took 76 minutes of wall time and 348 CPU
-minutes (`/usr/bin/time`, user 346.3 and system 2.0 minutes), on 8 cores that a 5-job
-yield run shared for its first 48 minutes, so the figure is above what an idle machine
-would give, and it was not measured idle. KLU now solves every bench deck, which cut
-freq by 22%, fastslow by 23% and a phase sample by 15% at tt (one core each, `signoff
-sim ... --corner tt -j 1`, extracted core). The wall time of each bench in that run,
-summed over its corners and samples from its run folders, was:
+The clean-clone `.ci/run` of this version, alone on the machine's 8 cores, took 62
+minutes of wall time and 330 CPU minutes (`/usr/bin/time -v`, user 328.5 and system
+1.3 minutes); all five configurations gave SIGNOFF PASS and 226 tests passed. The
+time of each bench, summed over its run folders (first to last file written, one
+ngspice thread a folder), was:
 
-| bench | minutes |
-|---|---|
-| reading_m3 | 104.0 |
-| reading_m5 | 101.3 |
-| startup | 96.3 |
-| phase | 71.8 |
-| freq | 15.5 |
-| model | 13.0 |
-| flow | 7.3 |
-| fastslow | 4.1 |
-| ctrl | 2.7 |
-| supply | 2.2 |
-| startup_enable | 0.9 |
-| standby | 0.8 |
+| bench | minutes | before the three steps below (8 shared cores) |
+|---|---|---|
+| phase (48 samples) | 75.3 | 71.8 |
+| startup | 61.1 | 96.3 |
+| reading_m3 | 44.1 | 104.0 |
+| reading_m5 | 42.6 | 101.3 |
+| model | 16.5 | 13.0 |
+| freq | 10.4 | 15.5 |
+| flow | 9.2 | 7.3 |
+| fastslow | 4.8 | 4.1 |
+| ctrl | 3.8 | 2.7 |
+| supply | 2.5 | 2.2 |
+| standby | 1.0 | 0.8 |
+| startup_enable | 0.8 | 0.9 |
 
-The sum exceeds the CPU time because the benches waited for cores. The two reading
-benches and the start-up bench take most of it, and none was shortened, so the 170 CPU
-minute aim is not met and `signoff/pending` lists it.
+The benches sum to 272 minutes; the planted faults (about 13 minutes of wall time over
+the configurations, most of it the freq and model benches run again on patched
+copies), con_core, the part's own benches, the tests and the build make up the rest.
+Three steps were taken against the 170 CPU minute aim, none of which changes a corner,
+window, seed or start:
+
+1. KLU solves every bench deck (freq -22%, fastslow -23%, a phase sample -15% at tt,
+   one core each, on the extracted core).
+2. The reading, start-up, phase and fast-slow runs keep only the vectors they write.
+   On the part bench's deck at ff_cold (32 ns, gear at 5 ps) this cut the CPU time by
+   5% (257 against 269 s) and the memory from 314 to 112 MB, with the same output.
+3. The reading and start-up benches run the trapezoidal rule at twice the step they
+   had with gear. On the part bench's deck at ff_cold the mesh ran at 1.22559 GHz with
+   gear at 2.5 ps and with trapezoidal at 5 ps, at 1.22494 and 1.22490 GHz with gear at
+   5 ps and trapezoidal at 10 ps, and at 1.22245 and 1.22219 GHz with gear at 10 ps and
+   trapezoidal at 20 ps (one run each), so the trapezoidal rule at twice the step keeps
+   the frequency of gear. It does not keep the tap phases at 20 ps: the m5 step without
+   mismatch read 0.605 deg there against 0.785 to 0.793 deg in every other run, so the
+   phase, freq and part benches keep gear at their steps. The reading bench at 20 ps
+   gave read errors of 0.001 to 0.033% at the four corners (`signoff sim
+   signoff/frecon.toml reading_m3` and `reading_m5`), in 45 CPU minutes a mode against
+   about 100 before. The start-up bench at 40 ps gave a worst settle of 4.430 against
+   4.428 ns and named-state settles of 4.846 against 4.843 ns at ss_hot, and 1.828
+   against 1.826 and 1.930 against 1.923 ns at ff_cold, with 36% and 23% less CPU
+   time (`signoff sim signoff/frecon.toml startup --corner C`, both versions side by
+   side); of the 54 runs compared, 50 settled within 0.01 ns of each other and the
+   other four within 0.15 ns.
+
+The extraction of the whole part holds 1,118 transistors, where the core alone holds 190,
+and every time point evaluates each of them, so the run stays about twice the aim:
+phase alone takes 75 minutes, and its 48 samples need the gear steps. The aim is not met and
+`signoff/pending` lists it.
