@@ -167,10 +167,9 @@ gives the worst figure of the a640e68 run, where only the core was drawn.
 
 The stretch rows (phase within 2 deg) are missed, and every other row is met. The
 phase rows at 12 seeds have little margin at ss_cold, so the phase step was also run
-with 300 seeds there, outside CI (`make yield`): mean plus three sigma is 3.28 deg in
-m3 and 3.46 deg in m5, and none of the 300 samples exceeds 4 deg (run on the part
-before its inner VDDM plates were redrawn, which lowered the step without mismatch;
-not run again). The slowest corner
+with 300 seeds there, outside CI (`make yield`): mean plus three sigma is 3.32 deg in
+m3 and 3.40 deg in m5, and none of the 300 samples exceeds 4 deg (worst 3.40 and
+3.60 deg). The slowest corner
 now runs 3.4% above the 0.5 GHz floor, because each tap carries about 6 fF of drawn
 wiring where the benches of a640e68 gave it 2 fF.
 

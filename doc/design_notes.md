@@ -1025,18 +1025,21 @@ GHz that the mesh reaches at ff_cold.
 
 ### Phase yield
 
-`make yield YIELD_JOBS=5` ran the phase bench at ss_cold with 300 fixed mismatch
-seeds on the whole extraction, outside CI (93 minutes of wall time on 5 jobs):
+`make yield YIELD_JOBS=8` ran the phase bench at ss_cold with 300 fixed mismatch
+seeds on the whole extraction with the redrawn inner VDDM plates (the sources of
+44894af), outside CI (61 minutes of wall time on 8 jobs):
 
 | mode | samples | mean (deg) | sigma (deg) | mean + 3 sigma (deg) | above 4 deg | worst (deg) |
 |---|---|---|---|---|---|---|
-| m3 | 300 | 1.865 | 0.471 | 3.278 | 0 of 300 | 3.857 (sample 4) |
-| m5 | 300 | 1.969 | 0.497 | 3.460 | 0 of 300 | 3.783 (sample 66) |
+| m3 | 300 | 1.884 | 0.479 | 3.322 | 0 of 300 | 3.397 (sample 92) |
+| m5 | 300 | 1.894 | 0.501 | 3.398 | 0 of 300 | 3.597 (sample 276) |
 
 Both modes keep mean plus three sigma within the 4 deg of the phase rows, against
 4.29 to 4.30 deg estimated from 12 seeds on a640e68, so no device was resized for
-yield. The 12 seeds of `signoff sim signoff/frecon.toml phase --corner ss_cold` gave 2.36 and
-2.61 deg at worst on the same extraction.
+yield. The run before the plates were redrawn (`make yield YIELD_JOBS=5`, 93 minutes
+on 5 jobs) gave 1.865 and 0.471 deg (m3, mean plus three sigma 3.278 deg, worst 3.857)
+and 1.969 and 0.497 deg (m5, 3.460 deg, worst 3.783), also with none above 4 deg. The
+12 seeds of the clean-clone run gave 3.04 and 3.35 deg at worst at ss_cold.
 
 ### Cost of the whole run
 
