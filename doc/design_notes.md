@@ -1016,6 +1016,13 @@ GHz that the mesh reaches at ff_cold.
   read as layers.
 - An extraction can swap drain and source of the header's fingers, which would cancel
   their currents in a sum. The supply and model benches add each finger's magnitude.
+- The first turned inner plates abutted in pairs, so their top plates stood 1.2 um
+  apart on TopMetal1, and Magic's DRC gave 8 TM1.b spacings (1.64 um). A second
+  TopMetal1 bridge in each quarter joins the abutting pair, and the grid is back to its
+  4 known TV1.d marks, with KLayout's DRC of the part clean.
+- The paused-run tests of the reading bench took the bench's step for their own case
+  deck, which steps at 10 ps; when the bench moved to 20 ps they counted half the
+  points and failed. They now pass the case deck's step.
 - The inner VDDM plates were redrawn in the layout but not in
   `spice/frecon_analog.spice`, whose single plate list still summed 2852.5 um2 against
   the 2155.6 um2 drawn, and LVS of the part failed in the clean-clone run. `signoff sim`
