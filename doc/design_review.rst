@@ -2,13 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. They
-worked concrete cases through it and reported only faults they could show. A
-second reading of the plan added cases R1 to R3, and a review of the macro as
-built on transistors added cases 16 to 21 and the check of the node links (L), and a
-review of the signed-off macro added cases 22 to 26. The table keeps each failing
-case, its severity, the fix and the test or run that covers it. Where the part
-that a case concerns is not built yet, the row says so and ``signoff/pending``
-lists it.
+worked concrete cases through it and reported only faults they could show. A second
+reading of the plan added cases R1 to R3, and a review of the macro as built on
+transistors added cases 16 to 21 and the check of the node links (L), and a review
+of the signed-off macro added cases 22 to 26. A review of the temperature step added
+cases 27 to 31, and a review of the tracking step cases 32 to 36. The table keeps
+each failing case, its severity, the fix and the test or run that covers it. Where
+the part that a case concerns is not built yet, the row says so and
+``signoff/pending`` lists it.
 
 .. list-table::
    :header-rows: 1
@@ -301,3 +302,133 @@ lists it.
      - None inside the specification's rows. A temperature reading from the two
        modes is the specification's later work.
      - Not covered yet. ``signoff/pending`` lists it.
+   * - 27
+     - Reading the two modes one after the other turns supply drift into
+       temperature. Each mode's reading moves 1409 ppm/mV and the split -2.54
+       ppm/K at tt, so 1 mV between the m3 and the m5 window reads as about
+       560 K. The header (about 2.9 ohm into 5 pF) passes any drift below
+       GHz, and a bench with a clean supply passes.
+     - serious
+     - The modes are read in alternated windows (m3 m5 m5 m3 ...) whose counts
+       are added up per mode, so drift slower than the alternation cancels.
+       The window length is chosen against the quantization, which grows as
+       the square root of the number of windows, and the datasheet states the
+       supply noise allowed.
+     - Not built yet. The temperature reading will cover it with its rows
+       ``temp_err_c`` and ``temp_res_c``, and ``signoff/pending`` lists it.
+   * - 28
+     - After a trim at one point (27 C) one straight law leaves -14 K at tt
+       and -40 C and up to -36 K at fs and -40 C, because the split's slope
+       runs from -2.18 ppm/K (sf) to -3.09 ppm/K (fs) at 1.2 V and bends at
+       27 C. The speed reading at the trim cannot tell the slopes apart, and a
+       larger coefficient changes nothing.
+     - serious
+     - The design target is the spread of the slope over the five process
+       corners, each within 3% of one law with a fixed curvature term. The
+       error after a two-point trim is printed beside the one-point figure.
+     - Not built yet. The temperature reading will cover it with its rows
+       ``temp_err_c`` and ``temp_res_c``.
+   * - 29
+     - One kelvin is 2.5 ppm of split, yet the model gives the split as
+       GAIN_M3/GAIN_M5 at every temperature and supply. The freq bench takes
+       12 ns windows at a 10 ps step, which moved the part's frequency by
+       2560 ppm against a 2.5 ps step at ff_cold, and no run shows that this
+       cancels in the split.
+     - serious
+     - A split bench on the extracted core with its header, both modes in one
+       run, shown once to converge within 0.5 ppm over 10, 5 and 2.5 ps steps
+       and printing eight digits. The model's law gets a temperature term for
+       each mode, fitted from block runs, and measured CPU times decide which
+       points CI runs.
+     - Not built yet. The temperature reading will cover it with its rows
+       ``temp_err_c`` and ``temp_res_c``.
+   * - 30
+     - The m5 period is longer than the m3 period by a loop delay that moves
+       little with temperature (2.32 to 2.34 ps at tt on the landed mesh,
+       2.00 to 1.82 ps on the whole drawn part, against +35% for the period)
+       and follows the period over supply, so the split is the mesh frequency
+       times that delay. A mesh
+       that tracks kit logic would then cut the split's coefficient fourfold.
+       At today's coefficient 0.5 C a count needs a 102.4 us window a mode,
+       and 17-bit R, F and dN at 3 GHz.
+     - moderate
+     - The loop delay gets a temperature coefficient of its own through its
+       starved devices, and the window and the alternation are chosen before
+       the counters are sized. R is extended by a wrap count in the clk
+       domain, which leaves the q-domain timing as it is.
+     - The loop delay's own coefficient is recorded in ``doc/design_notes.md``
+       with the resized mesh. The temperature reading that needs it is not
+       built yet.
+   * - 31
+     - Trimmed at 1.2 V and read at 1.08 V and 27 C, the split shifts by -19
+       ppm (ss) to +78 ppm (fs), 0.6 to 2.1 K per 10 mV. An adaptive supply
+       that rises about 80 mV from 27 to 125 C gives 17 K of error at fs, and
+       no row sees it, because the temperature rows are taken at 1.2 V.
+     - moderate
+     - The conversion takes the supply in, with offsets recorded at the trim,
+       or the datasheet restricts the reading to the trim supply. K per 10 mV
+       is printed at every corner.
+     - Not built yet. The temperature reading will cover it with its rows
+       ``temp_err_c`` and ``temp_res_c``.
+   * - 32
+     - The kit varies every device's length by 2 nm (one sigma) whatever its
+       area, which is 1.54% of 0.13 um against 0.91% of 0.22 um. At the kit
+       cells' length with today's drive the ring and chord inverters, 41 to
+       49% of the phase variance at ss_cold, take mean plus three sigma from
+       3.32 and 3.40 deg to about 4.0 to 4.5 deg. Kept at today's gate area
+       they need about twice the mesh's charge a cycle.
+     - serious
+     - Current is freed first from the tap buffers and the prescaler's
+       copies. The length spread is averaged over separate parallel
+       instances, because copies made with m share one draw.
+     - The grouped mismatch split of "Phase spread" in
+       ``doc/design_notes.md``, run on each candidate length before it is
+       drawn, and ``make yield`` (300 seeds at ss_cold) run again on the
+       resized mesh.
+   * - 33
+     - Rings of kit logic buy their flat temperature curve with larger supply
+       and process sensitivity, so a mesh that tracks them gains only 0.3 to
+       1.7% at its slowest point. That point moves to ss_cold, or to ss at
+       1.08 V and 27 C, which no locked corner runs. The part drawn whole had
+       already missed the plan's 0.6 GHz at ss_hot and 1.8 mA (0.517 GHz,
+       1.842 mA).
+     - moderate
+     - Both ss corners and ss at 1.08 V and 27 C must reach 0.515 GHz within
+       1.9 mA at tt, and ss at 1.08 V and 27 C joins the crossings. The plan's
+       budgets are restated.
+     - Rows ``freq_m3`` and ``freq_m5`` at ss_hot and ss_cold, and ss at
+       1.08 V and 27 C added to ``make crossings`` (``benches/crossings.toml``),
+       each at least 0.515 GHz.
+   * - 34
+     - Ring and chord share one length in 2:1 widths, so their ratio is 2 at
+       every temperature. With unequal lengths, 7 points of coefficient need a
+       ratio of 1.43 at 125 C, inside the band (1.3 to 1.6) where the
+       three-phase state caught starts, and a ratio of 1.8 to 2.2 gives at most 2.4 points. The
+       header's whole drop (5.3 mV at tt) is worth under half a point.
+     - moderate
+     - Ring and chord keep one length, and the coefficient is sought in that
+       length and the links. Unequal lengths, if tried, get the 20 random and 3 named
+       starts at tt, -40 C and 125 C.
+     - One length kept for ring and chord.
+   * - 35
+     - The known levers bring the run to about 270 to 300 CPU minutes, not
+       200, which is at least 135 minutes on 2 cores against CI's 120. Phase
+       and start-up hold 136 of the 330 minutes, a phase sample that begins
+       wound saves about 17, and the readings (86.7) and the model (16.5) have
+       no lever yet.
+     - serious
+     - The readings get levers of their own (m3 and m5 back to back in one
+       deck a corner, about 13 minutes, and the tt clock shift timed from a
+       shorter deck, about 6). The aim is set from the measured figures.
+     - The bench times in ``doc/design_notes.md`` (Cost of the whole run). The
+       row ``ci_cpu`` stays pending.
+   * - 36
+     - The startup row runs nominal devices only, so the phase samples and the
+       yield seeds, which all start from enable, are the only starts with
+       mismatch. Phase samples that begin wound would lose them, while the
+       resizing changes the very devices that decide the winding.
+     - moderate
+     - The wound states are made in the build, and the figures are shown to
+       hold on the same seeds.
+     - One phase sample a corner still starts from enable, and ``make yield``
+       starts all 300 seeds from enable.
