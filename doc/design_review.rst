@@ -397,8 +397,8 @@ the part that a case concerns is not built yet, the row says so and
        1.9 mA at tt, and ss at 1.08 V and 27 C joins the crossings. The plan's
        budgets are restated.
      - Rows ``freq_m3`` and ``freq_m5`` at ss_hot and ss_cold, and ss at
-       1.08 V and 27 C added to ``make crossings`` (``benches/crossings.toml``),
-       each at least 0.515 GHz.
+       1.08 V and 27 C (``ss_typ_lv``) added to ``make crossings``
+       (``benches/crossings.toml``), each at least 0.515 GHz.
    * - 34
      - Ring and chord share one length in 2:1 widths, so their ratio is 2 at
        every temperature. With unequal lengths, 7 points of coefficient need a
