@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 from benches import simulate
 from benches.startup import EN_AT
 from meas import model_fit as fit
+from meas import track
 from meas.wave import WaveError, read_wrdata, signal
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -38,6 +39,11 @@ BLOCKS = {"idd_mesh_ma": "header and mesh", "idd_buffers_ma": "tap buffers",
 STARTUP_CORNER = "ss_hot"
 STARTUP_RUN = "enable_m5"
 LIMITS = ROOT / "signoff" / "frecon.limits.toml"
+CONFIG = ROOT / "signoff" / "frecon.toml"
+TRACK_FOLDER = Path("spec") / "track" / "tt"
+TRACK_TEMPERATURES = (track.COLD, track.ROOM, track.HOT)
+# The bench prints its coefficients to 3 decimals
+TRACK_AGREEMENT = 0.002
 COLOURS = {"tt": "tab:green", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:purple"}
 # Every PNG is 600 x 400 pixels
 SIZE_INCHES = (6.0, 4.0)
@@ -189,12 +195,38 @@ def core_view(run):
         raise PlotError(f"{error}") from None
 
 
-def limit(row, bound):
-    """A bound of a row of the specification's locked limits."""
-    rows = [spec for spec in tomllib.loads(need_file(LIMITS).read_text()).get("spec", []) if spec.get("name") == row]
+def limit(row, bound, path=LIMITS):
+    """A bound of a row of the specification's locked limits, or of another configuration."""
+    rows = [spec for spec in tomllib.loads(need_file(path).read_text()).get("spec", []) if spec.get("name") == row]
     if len(rows) != 1 or bound not in rows[0]:
-        raise PlotError(f"{LIMITS}: no {bound} of row {row}")
+        raise PlotError(f"{path}: no {bound} of row {row}")
     return float(rows[0][bound])
+
+
+def bench_view(folder):
+    """Whether a bench ran the drawn part extracted or its schematic, from the cells of its deck."""
+    text = need_file(Path(folder) / "cells.spice").read_text()
+    if not re.search(r"(?im)^\.subckt\s+frecon_analog\s", text):
+        return "frecon_analog schematic"
+    try:
+        return "extracted frecon_analog" if simulate.part_is_flat(text) else "frecon_analog schematic"
+    except simulate.SimulationError as error:
+        raise PlotError(f"{folder}: {error}") from None
+
+
+def track_points(folder):
+    """The points of the track bench, and its coefficients, which must agree with those it printed."""
+    folder = Path(folder)
+    try:
+        points = track.read_points(folder / "track.csv")
+        found = track.figures(points)
+    except track.TrackError as error:
+        raise PlotError(str(error)) from None
+    printed = figures(folder / "command.log", list(found))
+    for name, value in found.items():
+        if abs(value - printed[name]) > TRACK_AGREEMENT:
+            raise PlotError(f"{folder}: track.csv gives {name} {value:.3f}, the bench printed {printed[name]:.3f}")
+    return points, found
 
 
 def run_kind(run):
@@ -221,14 +253,31 @@ def check_model(params, points, celsius, supply, where):
 
 # Gathering
 
-def gather(run, model_folder):
-    """Read every input of every plot, so that a missing one stops the script before it draws."""
+def gather(run, model_folder, names=None):
+    """Read every input of the plots named (default all), so that a missing one stops the script before it draws."""
     run, model_folder = Path(run), Path(model_folder)
+    wanted = set(PLOTS if names is None else names)
     if not run.is_dir():
         raise PlotError(f"{run}: no run folder")
+    data = {"run": run, "kind": run_kind(run)}
+    if wanted & {"phase_mismatch.png", "startup_ss_hot.png", "supply_current.png"}:
+        data["view"] = core_view(run)
+    if "freq_supply.png" in wanted:
+        gather_model(data, model_folder)
+    if "phase_mismatch.png" in wanted:
+        gather_phase(data, run)
+    if "startup_ss_hot.png" in wanted:
+        gather_startup(data, run)
+    if "supply_current.png" in wanted:
+        gather_current(data, run)
+    if "track_temp.png" in wanted:
+        gather_track(data, run)
+    return data
+
+
+def gather_model(data, model_folder):
     if not model_folder.is_dir():
         raise PlotError(f"{model_folder}: no model run folder")
-    data = {"run": run, "kind": run_kind(run), "view": core_view(run)}
 
     # Read the model run of each corner
     say(f"model runs in {model_folder}")
@@ -244,6 +293,8 @@ def gather(run, model_folder):
     data["model_view"] = core_view(model_folder.parent.parent)
     data["model_kind"] = run_kind(model_folder.parent.parent)
 
+
+def gather_phase(data, run):
     # Read the phase samples
     rows = values(run / "spec" / "values.csv")
     data["phase"] = {mode: phase_samples(rows, f"phase_{mode}") for mode in MODES}
@@ -254,6 +305,8 @@ def gather(run, model_folder):
         corner, seed, value = worst_sample(data["phase"][mode])
         say(f"phase_{mode}, worst {value:.2f} deg at {corner} sample {seed}")
 
+
+def gather_startup(data, run):
     # Read the start from enable
     folder = run / "spec" / "startup" / STARTUP_CORNER
     data["startup"] = startup_taps(folder / f"{STARTUP_RUN}.dat")
@@ -262,6 +315,8 @@ def gather(run, model_folder):
     data["startup_limit"] = limit("startup", "max")
     say(f"{STARTUP_RUN} at {STARTUP_CORNER} settles {data['settle_ns']:.2f} ns after enable")
 
+
+def gather_current(data, run):
     # Read the supply current
     log = run / "spec" / "supply" / "tt" / "command.log"
     current = figures(log, list(BLOCKS) + ["idd_ma"])
@@ -272,7 +327,16 @@ def gather(run, model_folder):
     data["current_limit"] = limit("supply_current", "max")
     data["current_conditions"] = corner_conditions(run / "spec" / "supply" / "tt" / "header.spice")
     say(f"supply at tt {current['idd_ma']:.3f} mA")
-    return data
+
+
+def gather_track(data, run):
+    # Read the mesh and the ring over temperature
+    folder = run / TRACK_FOLDER
+    data["track"], data["track_figures"] = track_points(folder)
+    data["track_view"] = bench_view(folder)
+    data["track_limit"] = limit("track_temp", "max", CONFIG)
+    found = data["track_figures"]
+    say(f"track at tt, mesh {found['tc_mesh_pct']:+.2f}%/100 K, ring {found['tc_ring_pct']:+.2f}%/100 K")
 
 
 # Drawing
@@ -387,8 +451,33 @@ def plot_current(data, path):
     save(fig, f"spec/supply/tt/post.log, {data['kind']}, {data['view']}, transistors.", path)
 
 
+def plot_track(data, path):
+    fig, axis = figure()
+    points = data["track"]
+    labels = {"mesh": ("tab:blue", "mesh, mode m3"), "ring": ("tab:orange", "ring of 11 sg13g2_inv_1 at fan-out 4")}
+    for oscillator, (colour, label) in labels.items():
+        room = track.frequency(points, "tt", track.NOMINAL, track.ROOM, oscillator)
+        ratios = [track.frequency(points, "tt", track.NOMINAL, celsius, oscillator) / room
+                  for celsius in TRACK_TEMPERATURES]
+        coefficient = data["track_figures"][f"tc_{oscillator}_pct"]
+        axis.plot(TRACK_TEMPERATURES, ratios, "o-", color=colour, ms=4, lw=1.2,
+                  label=f"{label}, {coefficient:+.1f}%/100 K ({room / 1e9:.3f} GHz at 27 C)")
+    axis.axhline(1.0, color="0.6", lw=0.8)
+    axis.set_xlim(-50, 135)
+    axis.set_xticks(TRACK_TEMPERATURES)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("frequency over that at 27 C")
+    axis.set_title(f"Mesh and kit logic against temperature at tt and {track.NOMINAL:g} V")
+    axis.legend(loc="lower left", frameon=False)
+    axis.grid(alpha=0.3)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    difference = data["track_figures"]["track_temp_pct"]
+    save(fig, f"{TRACK_FOLDER / 'track.csv'}, {data['kind']}, {data['track_view']}, transistors. The coefficients "
+              f"differ by {difference:.1f} points\n(row track_temp, at most {data['track_limit']:g}).", path)
+
+
 PLOTS = {"freq_supply.png": plot_frequency, "phase_mismatch.png": plot_phase,
-         "startup_ss_hot.png": plot_startup, "supply_current.png": plot_current}
+         "startup_ss_hot.png": plot_startup, "supply_current.png": plot_current, "track_temp.png": plot_track}
 
 
 def main(argv=None):
@@ -397,16 +486,18 @@ def main(argv=None):
                         help="sign-off run folder (default build/signoff/frecon)")
     parser.add_argument("model", nargs="?", help="model run folder with one folder a corner (default RUN/spec/model)")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNGs (default doc)")
+    parser.add_argument("--only", action="append", choices=list(PLOTS), help="draw this plot alone (repeatable)")
     arguments = parser.parse_args(argv)
     model = arguments.model or str(Path(arguments.run) / "spec" / "model")
+    names = arguments.only or list(PLOTS)
     try:
-        data = gather(arguments.run, model)
+        data = gather(arguments.run, model, names)
     except PlotError as error:
         sys.exit(f"plots: {error}")
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, draw in PLOTS.items():
-        draw(data, out / name)
+    for name in names:
+        PLOTS[name](data, out / name)
 
 
 if __name__ == "__main__":

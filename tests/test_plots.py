@@ -138,9 +138,50 @@ def test_current_that_does_not_add_up_fails(tmp_path):
         plots.gather(run, run / "spec" / "model")
 
 
+# Mesh against kit logic
+
+def test_track_points_and_their_figures():
+    print("mesh -10%/100 K and ring -3%/100 K from track.csv, as the bench printed them")
+    points, found = plots.track_points(RUN / "spec" / "track" / "tt")
+    assert found["tc_mesh_pct"] == pytest.approx(-10.0)
+    assert found["tc_ring_pct"] == pytest.approx(-3.0)
+    assert found["track_temp_pct"] == pytest.approx(7.0)
+    assert plots.bench_view(RUN / "spec" / "track" / "tt") == "extracted frecon_analog"
+
+
+def test_track_figures_that_disagree_fail(tmp_path):
+    print("the bench printed -3.010%/100 K for the ring, the points give -3.000")
+    shutil.copytree(RUN / "spec" / "track" / "tt", tmp_path / "tt")
+    shutil.copy(CASES / "plots_track_printed.log", tmp_path / "tt" / "command.log")
+    with pytest.raises(plots.PlotError, match="tc_ring_pct -3.000, the bench printed -3.010"):
+        plots.track_points(tmp_path / "tt")
+
+
+def test_track_points_missing_or_garbled_fail(tmp_path):
+    print("a track.csv without the 125 C point, one with a garbled value, and none at all")
+    for name, message in (("track_missing.csv", "0 points at tt 1.20 V 125 C"), ("track_garbled.csv", "not a row")):
+        shutil.copytree(RUN / "spec" / "track" / "tt", tmp_path / name)
+        shutil.copy(CASES / name, tmp_path / name / "track.csv")
+        with pytest.raises(plots.PlotError, match=message):
+            plots.track_points(tmp_path / name)
+    with pytest.raises(plots.PlotError, match="track.csv: no such file"):
+        plots.track_points(tmp_path)
+
+
+def test_track_plot_alone_needs_only_its_folder(tmp_path):
+    print("a run folder that holds the track bench alone, and one without it")
+    run = tmp_path / "run"
+    shutil.copytree(RUN / "spec" / "track", run / "spec" / "track")
+    plots.main([str(run), "--only", "track_temp.png", "--out", str(tmp_path / "png")])
+    assert [path.name for path in (tmp_path / "png").iterdir()] == ["track_temp.png"]
+    shutil.rmtree(run / "spec" / "track")
+    with pytest.raises(SystemExit, match="track.csv: no such file"):
+        plots.main([str(run), "--only", "track_temp.png", "--out", str(tmp_path / "none")])
+
+
 # Whole script
 
-def test_script_writes_four_small_plots(tmp_path):
+def test_script_writes_every_plot_small(tmp_path):
     print("every PNG 600 x 400 pixels and under 60 kB")
     from PIL import Image
     plots.main([str(RUN), "--out", str(tmp_path)])

@@ -14,6 +14,25 @@ PARAMS = {"GAIN_M3": 2.0e9, "GAIN_M5": 1.9e9, "ALPHA": 2.0, "THRESHOLD": 0.2, "T
           "DUTY_M3": 0.5, "DUTY_M5": 0.5, "DELAY_S_M3": 1e-10, "DELAY_S_M5": 1e-10, "DELAY_H_M3": 1.5e-10,
           "DELAY_H_M5": 1.5e-10}
 
+# Mesh -10%/100 K and ring -3%/100 K at tt and 1.2 V, so they differ by 7 points
+TRACK_POINTS = """process,vdd_v,temp_c,mesh_ghz,ring_ghz
+tt,1.2000,-40,0.88,0.52
+tt,1.2000,27,0.8,0.5
+tt,1.2000,125,0.748,0.49525
+tt,1.0800,27,0.656,0.401
+tt,1.3200,27,0.944,0.599
+ss,1.2000,27,0.6,0.4
+ff,1.2000,27,0.819,0.5908
+"""
+TRACK_FIGURES = """tc_mesh_pct = -10.000
+vc_mesh_pct = 15.000
+fs_mesh_pct = 36.500
+tc_ring_pct = -3.000
+vc_ring_pct = 16.500
+fs_ring_pct = 47.700
+track_temp_pct = 7.000
+"""
+
 
 def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -81,6 +100,13 @@ def main():
                 lines += [f"tran_{mode}_{factor}_ghz = {model * 1.01:.5f}", f"model_{mode}_{factor}_ghz = {model:.5f}"]
         write(folder / "command.log", "\n".join(lines) + "\n")
 
+    # Mesh and ring over temperature, supply and process, with the coefficients the bench would print
+    folder = RUN / "spec" / "track" / "tt"
+    write(folder / "track.csv", TRACK_POINTS)
+    write(folder / "command.log", "track: 7 points\n" + TRACK_FIGURES)
+    write(folder / "cells.spice", "* frecon_analog, extracted by Magic\n.subckt frecon_analog en VDD VSS\n"
+          "X0 VDD en VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+
     # Broken inputs, each of which a reader must refuse
     good = (RUN / "spec" / "values.csv").read_text()
     write(HERE / "plots_values_garbled.csv", good.replace("phase_m3,ss_hot sample 3,1.31,", "phase_m3,ss_hot sample 3,1.3.1,"))
@@ -94,6 +120,7 @@ def main():
     write(HERE / "plots_settle_nan.log", "startup: enable_m5: settle nan ns, wound False, header drop 4.0 mV\n")
     dat = (RUN / "spec" / "startup" / "ss_hot" / "enable_m5.dat").read_text()
     write(HERE / "plots_enable_no_t5.dat", dat.replace("v(xfix.xdut.t5)", "v(xfix.xdut.n5)"))
+    write(HERE / "plots_track_printed.log", TRACK_FIGURES.replace("tc_ring_pct = -3.000", "tc_ring_pct = -3.010"))
     write(HERE / "plots_core_schematic.spice", "* con_core\n.subckt con_core t0 t1 VDD VSS\nxmesh t0 t1 VDD VSS con_mesh\n.ends\n")
 
 
