@@ -12,11 +12,12 @@ from meas import mesh, track
 from meas.wave import WaveError, read_wrdata, signal
 
 EN_AT = 1e-9
-# The mesh settles within 3 ns of en at tt from -40 to 125 C; the bench checks each run
+# The extracted mesh settles 2.2 to 3.5 ns after en at the seven points, and each run is checked
 MESH_START = EN_AT + 5e-9
 MESH_STOP = 18e-9
-# The ring sits near its midpoint for up to 8 ns after the supply ramp before it breaks
-# into oscillation, so its window starts late. It is small, so the long run costs little.
+# The ring can sit near its midpoint for several ns after the supply ramp before it
+# breaks into oscillation (settled 6 to 13 ns after the ramp), so its window starts late.
+# It is small, so the long run costs little.
 RING_START = 20e-9
 RING_STOP = 50e-9
 STAGES = 11
