@@ -105,18 +105,19 @@ crossings: all
 	  cat build/crossings/$$bench.log; done; exit $$status
 
 # Run the phase bench at one corner over many fixed mismatch seeds and give the spread
-# of each mode, outside CI. signoff sim exits non-zero when any sample misses its row,
-# which this run expects, so the verdict is that of meas/yield.py, which fails on a
-# missing or unparsed sample.
+# of each mode, outside CI. Every sample starts from enable (deck phase_enable), where
+# sign-off starts all but the first sample of a corner wound. signoff sim exits non-zero
+# when any sample misses its row, which this run expects, so the verdict is that of
+# meas/yield.py, which fails on a missing or unparsed sample.
 YIELD_CORNER ?= ss_cold
 YIELD_SAMPLES ?= 300
 YIELD_JOBS ?= 4
 YIELD_OUT ?= build/signoff/yield
 yield: all
 	@mkdir -p build
-	@echo "yield: signoff sim phase at $(YIELD_CORNER), $(YIELD_SAMPLES) samples, $(YIELD_JOBS) jobs, into $(YIELD_OUT)"
-	@signoff sim signoff/frecon.toml phase --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) \
-	  --out $(YIELD_OUT) > build/yield.log 2>&1; status=$$?; cat build/yield.log; \
+	@echo "yield: signoff sim phase from enable at $(YIELD_CORNER), $(YIELD_SAMPLES) samples, $(YIELD_JOBS) jobs, into $(YIELD_OUT)"
+	@signoff sim signoff/frecon.toml phase -D phase_deck=phase_enable --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES) \
+	  -j $(YIELD_JOBS) --out $(YIELD_OUT) > build/yield.log 2>&1; status=$$?; cat build/yield.log; \
 	  echo "yield: signoff sim exited with status $$status"
 	$(PYTHON) meas/yield.py $(YIELD_OUT) --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES)
 
