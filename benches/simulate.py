@@ -3,7 +3,10 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
+
+from meas.wave import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
@@ -65,6 +68,95 @@ def run(path, minutes=30):
         line = ERROR.search(text)
         raise SimulationError(f"{path.name} failed ({line[0] if line else f'exit {done.returncode}'}); see {log}")
     return text
+
+
+def run_until(path, vectors, data, look, first, minutes=30):
+    """Run a deck in ngspice's pipe mode, pausing it to let look judge the waveforms so far.
+
+    The deck holds its .tran line and no control section. At each pause the vectors are
+    written to data in the deck's folder, and look(time, waves) gives the simulated time
+    of the next pause, or None to end the run there. The first pause is at time first.
+    Returns the log, the time and the waves of the run as it ended."""
+    folder = path.parent
+    marker = "run_until_paused"
+    # Line buffering lets each echo through the pipe as it is printed
+    process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    timer = threading.Timer(minutes * 60, process.kill)
+    timer.start()
+    lines = []
+
+    def send(*commands):
+        process.stdin.write("".join(f"{command}\n" for command in commands))
+        process.stdin.flush()
+
+    def pause():
+        send(f"wrdata {data} {vectors}", f"echo {marker}")
+        for line in process.stdout:
+            lines.append(line)
+            if line.strip() == marker:
+                break
+        else:
+            raise SimulationError(f"{path.name}: ngspice ended before its pause")
+        found = ERROR.search("".join(lines))
+        if found:
+            raise SimulationError(f"{path.name} failed ({found[0]}); see {path.with_suffix('.log')}")
+        return read_wrdata(folder / data)
+
+    try:
+        # Count accepted time points (stop after), because a stop on time puts a
+        # breakpoint there and changes every later step
+        send("set wr_singlescale", "set wr_vecnames", f"source {path.name}", f"save {vectors}",
+             f"stop after {POINTS_FIRST}", "run")
+        time, waves = pause()
+        stop = tran_stop(path)
+        target = first
+        while time[-1] < stop * (1 - 1e-9):
+            if time[-1] >= target:
+                target = look(time, waves)
+                if target is None:
+                    break
+            rate = len(time) / time[-1]
+            points = len(time) + max(POINTS_LEAST, int(rate * (target - time[-1])))
+            send("delete all", f"stop after {points}", "resume")
+            time, waves = pause()
+        send("quit")
+        process.stdin.close()
+        lines.extend(process.stdout)
+        process.wait()
+    except (BrokenPipeError, WaveError) as error:
+        process.kill()
+        process.wait()
+        raise SimulationError(f"{path.name} failed ({error}); see {path.with_suffix('.log')}") from None
+    finally:
+        timed_out = not timer.is_alive()
+        timer.cancel()
+        path.with_suffix(".log").write_text("".join(lines))
+    if timed_out:
+        raise SimulationError(f"{path.name} had not finished after {minutes} minutes")
+    return "".join(lines), time, waves
+
+
+def tran_stop(path):
+    """The stop time of the .tran line of a deck, in seconds."""
+    found = re.search(r"(?im)^\.tran\s+\S+\s+(\S+)", path.read_text())
+    if not found:
+        raise SimulationError(f"{path.name} has no .tran line")
+    return spice_number(found[1])
+
+
+def spice_number(text):
+    """The value of a SPICE number with its scale suffix (10p, 4.5n, 2meg)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt]?)[a-z]*", text.strip().lower())
+    if not found:
+        raise SimulationError(f"{text!r} is not a SPICE number")
+    return float(found[1]) * SCALE[found[2]]
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+# Points of the first pause, and the least points between two pauses
+POINTS_FIRST = 50
+POINTS_LEAST = 20
 
 
 def with_cosim(where, spice_file):

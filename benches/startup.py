@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import simulate
 from meas import mesh
-from meas.wave import read_wrdata, signal
+from meas.wave import signal
 
 SEEDS = range(1, 21)
 EN_AT = 1e-9
@@ -35,6 +35,14 @@ SWING = 0.75
 TRAN_STEP = "40p"
 METHOD = "trap"
 WINDING_SPAN = 4e-9
+# A run ends this many periods after its settle point, once it reads as settled and
+# wound, or else at its full length. The settle measure needs three settled periods
+# after that point, and the fourth leaves the final period to settled edges alone.
+PERIODS_AFTER_SETTLE = 4
+# First look at a start this long after it, then at least once a period of its first
+# tap (LOOK_PERIOD before it has one)
+LOOK_FIRST = 4e-9
+LOOK_PERIOD = 1e-9
 OUTER = [f"n{k}" for k in range(12)]
 INNER = ["p1", "p2", "l3", "l5"]
 # The inner nodes in each mode's loop. The other branch is an idle load behind an open
@@ -56,13 +64,6 @@ rclk clk_src clk 50
 {ic}
 .option method={method}
 .tran {step} {stop}{uic}
-.control
-set wr_singlescale
-set wr_vecnames
-save {vectors}
-run
-wrdata {name}.dat {vectors}
-.endc
 """
 
 
@@ -95,6 +96,40 @@ def ic_lines(where, state, vdd):
     return "\n".join(lines)
 
 
+def judge(time, nodes, vdd, start, quiet=False):
+    """Settle time, winding and rising edges of the first tap of a start, from the
+    waveforms of its judged nodes (outer nodes, loop nets and taps, the 12 taps last)."""
+    settle = mesh.settle_time(time, nodes, vdd / 2, SWING * vdd, start)
+    taps = nodes[-12:]
+    # Take the winding over the last four periods, or 4 ns where that is longer and
+    # leaves the first third of the run out
+    edges = mesh.crossings(time, taps[0], vdd / 2, "rise")
+    try:
+        span = max(min(WINDING_SPAN, time[-1] / 3), 4 * float(edges[-1] - edges[-2])) if len(edges) > 1 else WINDING_SPAN
+        is_wound = mesh.wound(mesh.tap_lags(time, taps, vdd / 2, time[-1] - span, time[-1]))
+    except ValueError as error:
+        if not quiet:
+            print(f"startup: no winding found ({error})")
+        is_wound = False
+    return settle, is_wound, edges
+
+
+def next_look(time, nodes, vdd, start):
+    """When to look at a start again, or None once it has run PERIODS_AFTER_SETTLE periods
+    past its settle point, settled and wound."""
+    settle, is_wound, edges = judge(time, nodes, vdd, start, quiet=True)
+    period = float(np.median(np.diff(edges[-5:]))) if len(edges) > 2 else LOOK_PERIOD
+    if not math.isnan(settle) and is_wound:
+        end = start + settle + PERIODS_AFTER_SETTLE * period
+        return None if time[-1] >= end else end
+
+    # Look again where the run would end if its latest unsettled period so far were the last
+    latest = mesh.settle_time(time, nodes, vdd / 2, SWING * vdd, start, settled_periods=0)
+    if math.isnan(latest):
+        return time[-1] + period
+    return max(time[-1] + period / 4, start + latest + PERIODS_AFTER_SETTLE * period)
+
+
 def one_start(where, name, mode, state, longest=None):
     vdd = where["vdd"]
     level = f"{vdd}" if mode == "m5" else "0"
@@ -110,27 +145,22 @@ def one_start(where, name, mode, state, longest=None):
     probes = [f"v({net(where, node)})" for node in OUTER + INNER + TAPS + ["vddm"]]
     # Start the given states from their .ic values with no operating point, which at
     # ss_cold failed to converge from some states. Nets not named start at 0 V.
-    body = FIXTURE.format(root=simulate.ROOT, fixture=simulate.FIXTURE, vdd=vdd, supply=supply, en=en, mode=f"dc {level}", ic=ic, method=METHOD, step=TRAN_STEP, stop=stop, name=name,
-                          vectors=" ".join(probes), uic="" if state is None else " uic")
-    simulate.run(simulate.deck(where, name, body))
-    time, vectors = read_wrdata(where["dir"] / f"{name}.dat")
-    nodes = [signal(vectors, net(where, node)) for node in OUTER + LOOP[mode] + TAPS]
-    settle = mesh.settle_time(time, nodes, vdd / 2, SWING * vdd, start)
-    taps = nodes[-12:]
-    # Take the winding over the last four periods, or 4 ns where that is longer and
-    # leaves the first third of the run out
-    edges = mesh.crossings(time, taps[0], vdd / 2, "rise")
-    try:
-        span = max(min(WINDING_SPAN, time[-1] / 3), 4 * float(edges[-1] - edges[-2])) if len(edges) > 1 else WINDING_SPAN
-        lags = mesh.tap_lags(time, taps, vdd / 2, time[-1] - span, time[-1])
-        is_wound = mesh.wound(lags)
-    except ValueError as error:
-        print(f"startup: {name}: no winding found ({error})")
-        is_wound = False
+    body = FIXTURE.format(root=simulate.ROOT, fixture=simulate.FIXTURE, vdd=vdd, supply=supply, en=en, mode=f"dc {level}", ic=ic, method=METHOD, step=TRAN_STEP, stop=stop,
+                          uic="" if state is None else " uic")
+    names = [net(where, node) for node in OUTER + LOOP[mode] + TAPS]
+
+    def judged(vectors):
+        return [signal(vectors, name) for name in names]
+
+    _, time, vectors = simulate.run_until(simulate.deck(where, name, body), " ".join(probes), f"{name}.dat",
+                                          lambda time, vectors: next_look(time, judged(vectors), vdd, start),
+                                          start + LOOK_FIRST)
+    settle, is_wound, edges = judge(time, judged(vectors), vdd, start)
     drop = vdd - float(signal(vectors, net(where, 'vddm'))[time > time[-1] - 3e-9].mean())
     good = is_wound and not math.isnan(settle)
     period = float(np.median(np.diff(edges[-5:]))) if good else math.nan
-    print(f"startup: {name}: settle {settle * 1e9:.2f} ns, wound {is_wound}, header drop {drop * 1e3:.1f} mV")
+    print(f"startup: {name}: settle {settle * 1e9:.2f} ns, wound {is_wound}, header drop {drop * 1e3:.1f} mV, "
+          f"run ended at {time[-1] * 1e9:.2f} of {stop * 1e9:.2f} ns")
     return (settle if good else math.nan), drop, period
 
 

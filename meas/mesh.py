@@ -106,12 +106,13 @@ def wound(lags, tolerance=15.0):
     return all(abs((rel[k] - LAG_DEG * k + 180.0) % 360.0 - 180.0) <= tolerance for k in range(TAPS))
 
 
-def settle_time(time, nodes, level, swing, start, tolerance=0.02):
+def settle_time(time, nodes, level, swing, start, tolerance=0.02, settled_periods=3):
     """Time after start from which every node runs at one common frequency at full swing.
 
     nodes is a list of voltage arrays. A period counts as settled when its length is within
     tolerance of the common final period and the node spans at least swing over it. The result
-    is the end of the last unsettled period of any node, or nan if some node never settles."""
+    is the end of the last unsettled period of any node, or nan if some node never settles or
+    shows fewer than settled_periods periods after it."""
     finals = []
     periods = []
     for volts in nodes:
@@ -130,7 +131,7 @@ def settle_time(time, nodes, level, swing, start, tolerance=0.02):
             span = volts[inside].max() - volts[inside].min() if inside.any() else 0.0
             if abs((b - a) - common) / common > tolerance or span < swing:
                 latest = max(latest, b)
-        if edges[-1] - latest < 3 * common:
+        if edges[-1] - latest < settled_periods * common:
             return math.nan
     return latest - start
 
