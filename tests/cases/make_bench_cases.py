@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the waveform cases of the phase bench (generated; rerun to remake them)."""
+"""Writes the waveform cases of the phase and mode benches (generated; rerun to remake them)."""
 
 import math
 from pathlib import Path
@@ -64,6 +64,17 @@ def main():
     write(HERE / "phase_wound" / "phase_wound.dat",
           *run(25e-9 - WOUND_LEAD, [(0.0, before), (2e-9, m3), (8.5e-9, between), (11.5e-9, m5)]),
           "wound start, m3 rising step error 4.2 deg, m5 fundamental step error 3 deg")
+
+    # Write mode lines that follow mode_in
+    write(HERE / "mode_lines.dat", *mode_lines(), "mode low and mode_b high until 2 ns, then the other way")
+
+
+def mode_lines():
+    """The two mode lines of a part whose mode_in rises at 2 ns, with mode following it and
+    mode_b its inverse, 60 ps late."""
+    time = np.arange(0, 4e-9 + STEP / 2, STEP)
+    mode = VDD / (1 + np.exp(-(time - 2.06e-9) / 10e-12))
+    return time, {"v(xfix.xdut.mode)": mode, "v(xfix.xdut.mode_b)": VDD - mode}
 
 
 if __name__ == "__main__":
