@@ -9,6 +9,8 @@ import threading
 import time as clock
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import simulate
@@ -28,8 +30,12 @@ STOP = CLK_DELAY + (EDGE_A + WINDOW_EDGES + 2) * CLK_PERIOD + 3e-9
 # The window opens this long before a q edge, the hardest case for the coarse count.
 LEAD = 0.1e-9
 LEAD_MAX = 0.2e-9
-# The first run goes on long enough to see two q edges at 0.5 GHz
-PRE_AFTER = 20e-9
+# The first run stops a clk period before the window opens, and the q edges after it are
+# counted on from a line fitted to those of its last 15 ns. In m5 the controller applies
+# the mode at the third clk edge after reset (about 32 ns), 5 ns before that span. On
+# the part at tt the shift came within 0.4 ps of that of a run to 82 ns in both modes.
+PRE_BEFORE = CLK_PERIOD
+PRE_SPAN = 15e-9
 # Each run pauses this many times to report how far the transient has got
 REPORTS = 10
 # Time step of the transient, which is also its largest step, and its method. On the
@@ -145,6 +151,19 @@ def run_reporting(path, label, stop, minutes=30):
     return text
 
 
+def counted_edges(edges, start, stop, until):
+    """The rising q edges from start on, counted on past stop up to until by a straight
+    line fitted to the edges in [start, stop]."""
+    fitted = edges[(edges >= start) & (edges <= stop)]
+    if len(fitted) < 2:
+        raise simulate.SimulationError(f"{len(fitted)} q edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, "
+                                       "at least 2 needed for a period")
+    period, origin = np.polyfit(np.arange(len(fitted)), fitted, 1)
+    if period <= 0:
+        raise simulate.SimulationError("the q edges do not advance")
+    return origin + period * np.arange(int(np.ceil((until - origin) / period)) + 1)
+
+
 def clock_shift(q_edges, t_a):
     """Delay of clk that opens the window LEAD before the first q edge after t_a."""
     later = q_edges[q_edges > t_a + LEAD]
@@ -168,9 +187,11 @@ def main():
     # Only the typical corner pays for the first run; elsewhere clk keeps its phase.
     shift = 0.0
     if where["process"] == "tt":
-        print(f"reading {mode}: first run to {(t_a + PRE_AFTER) * 1e9:.0f} ns with clk undelayed")
-        time, vectors = whole_run(where, "first", mode, 0.0, t_a + PRE_AFTER)
-        shift = clock_shift(mesh.crossings(time, signal(vectors, "xdut.xanalog.s1"), vdd / 2, "rise"), t_a)
+        stop = t_a - PRE_BEFORE
+        print(f"reading {mode}: first run to {stop * 1e9:.0f} ns with clk undelayed")
+        time, vectors = whole_run(where, "first", mode, 0.0, stop)
+        q_edges = mesh.crossings(time, signal(vectors, "xdut.xanalog.s1"), vdd / 2, "rise")
+        shift = clock_shift(counted_edges(q_edges, stop - PRE_SPAN, stop, t_a + LEAD + CLK_PERIOD), t_a)
     print(f"reading {mode}: clk delayed by {shift * 1e9:.4f} ns")
 
     # Run the whole macro
