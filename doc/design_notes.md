@@ -1103,3 +1103,106 @@ The extraction of the whole part holds 1,118 transistors, where the core alone h
 and every time point evaluates each of them, so the run stays about twice the aim:
 phase alone takes 75 minutes, and its 48 samples need the gear steps. The aim is not met and
 `signoff/pending` lists it.
+
+Four more steps keep every corner, window, seed, start and row, and two rows of the
+locked specification bound a fifth. Each was timed against the version before it
+(`base`, the sources of ca7aada) in the same session on this machine, with three other
+agents sharing its 8 cores (load 5 to 9). Figures come from the extracted part.
+
+**Phase samples that begin wound.** All but the first sample of each corner now start
+with the supply and en up and the 12 outer nodes set by `.ic` and `uic` on the ideal
+wound pattern (n_k at vdd/2 (1 + sin(-210 k deg))), and run their mode change, clock and
+windows 6.5 ns earlier, 18.5 ns in all against 25. The windows keep their lengths (6.5 ns
+in m3, 7 ns in m5 from 3 ns after the mode change). The deck reads its sample from
+`$rndseed`, which `.option seed` sets to signoff's sample number (10000 S + n under
+`--seed S`), and takes the first sample and every nominal run back to the start from
+enable with `alterparam wound=0` and `reset`, which keep the sample's draws. Note that
+signoff does not map an `.ic` from its schematic path in a deck (ngspice stops with ".ic
+syntax error" on `xfix.xdut.xcore.n0`), so `benches/phase.sp` names the flat extraction's
+nets and runs on the extracted part alone. `make yield` and `make crossings` run
+`benches/phase_enable.sp` (`-D phase_deck=phase_enable`), the deck from enable as it was,
+so every one of their samples starts from enable, and sample 2 at ss_cold gave 2.1484 and
+2.6229 deg there as before. A wound run settles within 2 ns: on samples 1 and 2 run
+wound without the lead, the m3 figure over a window opened 2 ns after the start lay
+within the spread of the figures over later windows (0.05 deg at ss_cold and tt, 0.13
+deg at ss_hot). `signoff sim signoff/frecon.toml phase --corner C` on
+both versions gave:
+
+| sample | ss_cold m3, before / now (deg) | ss_cold m5 | tt m3 | tt m5 |
+|---|---|---|---|---|
+| 1 (from enable) | 1.618 / 1.618 | 1.479 / 1.479 | 1.928 / 1.928 | 1.768 / 1.768 |
+| 2 | 2.148 / 2.116 | 2.623 / 2.655 | 1.871 / 1.867 | 2.303 / 2.336 |
+| 3 | 1.354 / 1.351 | 1.198 / 1.196 | 0.960 / 0.931 | 1.136 / 1.109 |
+| 4 | 2.018 / 2.017 | 2.052 / 2.061 | 1.889 / 1.887 | 1.923 / 1.915 |
+| 5 | 3.037 / 3.042 | 3.346 / 3.336 | 2.699 / 2.685 | 2.949 / 2.952 |
+| 6 | 1.251 / 1.249 | 1.112 / 1.107 | 1.262 / 1.283 | 1.103 / 1.101 |
+| 7 | 1.625 / 1.598 | 1.191 / 1.199 | 1.474 / 1.428 | 1.211 / 1.219 |
+| 8 | 1.263 / 1.222 | 1.127 / 1.127 | 1.532 / 1.551 | 1.572 / 1.576 |
+| 9 | 2.558 / 2.583 | 2.522 / 2.548 | 2.592 / 2.614 | 2.580 / 2.576 |
+| 10 | 2.347 / 2.332 | 1.812 / 1.816 | 2.139 / 2.129 | 1.676 / 1.679 |
+| 11 | 1.924 / 1.921 | 1.922 / 1.921 | 1.856 / 1.861 | 1.855 / 1.848 |
+| 12 | 1.275 / 1.283 | 1.212 / 1.216 | 1.534 / 1.577 | 1.494 / 1.509 |
+
+No sample moved by more than 0.046 deg, and the worst of each corner and mode moved by
+0.014 deg at most. A wound sample takes 1903 time points against 2553. Run side by side
+from the same run folders (`/usr/bin/time -v ngspice -b run.sp`, two at once), sample 2
+took 52.7 against 68.4 s of CPU at tt and 43.3 against 57.2 s at ss_cold, and the first
+sample 75.5 against 71.2 s at tt, which is the second parse after `reset`. The 12 samples
+of a corner took 648 against 794 s at ss_cold and 735 against 833 s at tt (user time of
+`signoff sim`, the new runs at the higher load), so the 48 samples should take about 59
+of the clean-clone run's 75 minutes.
+
+**Start-up runs ended by count.** The start-up bench now runs each start in ngspice's
+pipe mode and pauses it on counted time points (`stop after`), which keeps the steps of
+a run in one piece, as the paused-run tests show. At each pause the settle measure and
+the winding are read on the waveforms so far. A start that reads as settled and wound
+ends four periods after its settle point, three for the measure and one so that the
+final period comes from settled edges alone, and any other start runs its old length.
+The starts, their lengths and what counts as settled are unchanged. `signoff sim
+signoff/frecon.toml startup --corner C` on both versions gave the same settle time, to
+the printed 0.01 ns, for every one of the 48 starts of each corner:
+
+| corner | settle_ns | named_settle_ns | header drop (mV) | simulated (ns) | CPU, before / now (s) |
+|---|---|---|---|---|---|
+| ss_hot | 4.4298 / 4.4298 | 4.8462 / 4.8462 | 4.613 / 4.615 | 530 of 756 | 803 / 624 |
+| ff_cold | 1.8282 / 1.8282 | 1.9299 / 1.9299 | 6.533 / 6.536 | 256 of 342 | 592 / 482 |
+
+`signoff sim signoff/frecon.toml startup_enable` gave 3.0573 ns both ways, in 27
+against 39 s. The bench should take about 48 of its 61 minutes.
+
+**The typical reading's clock shift from a shorter first run.** At tt the first run now
+stops at 52 ns, a clk period before the window opens, in place of 82 ns. The q edges
+after it are counted on from a straight line fitted to those of its last 15 ns, which
+begin 5 ns after the controller applies m5 at the third clk edge after reset (about
+32 ns). Fitted over 27 to 42 ns, across the mode change, the m5 shift came 24 ps early. `signoff sim
+signoff/frecon.toml reading_m3 --corner tt` and `reading_m5` on both versions gave:
+
+| mode | clk shift, before / now (ns) | q lead (ps) | periods_x12 | err_pct | first run (min) | CPU of the bench (s) |
+|---|---|---|---|---|---|---|
+| m3 | 4.4777 / 4.4774 | 73.89 / 74.19 | 1971 / 1971 | 0.02636 / 0.02636 | 2.89 / 1.57 | 607 / 546 |
+| m5 | 4.5303 / 4.5307 | 83.14 / 82.76 | 1967 / 1967 | 0.02029 / 0.02023 | 2.87 / 1.56 | 607 / 509 |
+
+The shift moved by 0.4 ps, well under the 20 ps step of the run, and the reading kept
+its count. The two first runs cost about 2.6 minutes less.
+
+**The crossed-mode fault on the mode lines.** The fault reran the freq bench at its four
+corners (about 10 minutes). The new bench `mode` runs the part for 4 ns with en low, so
+the mesh and prescaler rest, and reads mode and mode_b before and after mode_in rises.
+Row mode_lines wants each line to swing at least 0.9 of the supply in its own sense
+(figure `mode.polarity`), at every corner, and the fault now aims there. On the design
+`signoff sim signoff/frecon.toml mode --corner C` gave 0.9999 to 1.0 at the four
+corners, in about 15 s each, and on a copy with `tests/faults/crossed_mode.patch` applied
+and `make netlists layout` it gave -1 at tt. The row costs the run about a minute and
+the fault about a minute, against 10 for the fault before. mode_gate_m3 and
+mode_gate_m5 still judge the gates at every corner in freq.
+
+**Both readings in one deck is not possible.** Rows read_err_m3, read_err_m5 and
+reading_tt of the locked limits name `reading_m3.err_pct` and `reading_m5.err_pct`, and
+a figure BENCH.NAME can only come from the bench of that name. Benches share no results
+and nothing writes a cache, so a deck that runs m3 and m5 back to back can feed only one
+of the two benches, and the other would run its mode again or read a run folder that is
+not its own. Saving the second lead-in and tail needs a change of the locked interface.
+
+Together the four steps should take about 40 CPU minutes (phase 16, start-up 13, the
+first readings 3, the fault 8) off the 330 of the clean-clone run. They were not timed
+in a whole run.
