@@ -299,9 +299,12 @@ the part that a case concerns is not built yet, the row says so and
        rings of kit logic, so it is a poor stand-in for logic speed over
        temperature.
      - moderate
-     - None inside the specification's rows. A temperature reading from the two
-       modes is the specification's later work.
-     - Not covered yet. ``signoff/pending`` lists it.
+     - Ring and chord inverters at L 0.15 um, NMOS-heavy, each device as two
+       separate halves: the mesh moves -5.11%/100 K against -2.83%/100 K for a
+       fan-out-4 ring of 11 ``sg13g2_inv_1`` (design notes, "Tracking kit
+       logic").
+     - Bench ``track`` and its row ``track_temp`` (at most 3 points), which
+       also print both supply coefficients and ff over ss.
    * - 27
      - Reading the two modes one after the other turns supply drift into
        temperature. Each mode's reading moves 1409 ppm/mV and the split -2.54
@@ -381,10 +384,9 @@ the part that a case concerns is not built yet, the row says so and
      - Current is freed first from the tap buffers and the prescaler's
        copies. The length spread is averaged over separate parallel
        instances, because copies made with m share one draw.
-     - The grouped mismatch split of "Phase spread" in
-       ``doc/design_notes.md``, run on each candidate length before it is
-       drawn, and ``make yield`` (300 seeds at ss_cold) run again on the
-       resized mesh.
+     - The grouped mismatch split run on each candidate before it was drawn
+       (design notes, "Tracking kit logic"), the phase rows, and ``make
+       yield`` (300 seeds at ss_cold) run again on the resized mesh.
    * - 33
      - Rings of kit logic buy their flat temperature curve with larger supply
        and process sensitivity, so a mesh that tracks them gains only 0.3 to

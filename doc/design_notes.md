@@ -1206,3 +1206,154 @@ not its own. Saving the second lead-in and tail needs a change of the locked int
 Together the four steps should take about 40 CPU minutes (phase 16, start-up 13, the
 first readings 3, the fault 8) off the 330 of the clean-clone run. They were not timed
 in a whole run.
+
+## Tracking kit logic
+
+The speed reading should move with temperature as logic of the kit's own cells does.
+The bench `track` runs the mesh (the whole extracted part through the fixture, mode m3)
+beside a fan-out-4 ring of 11 `sg13g2_inv_1` at tt, at 1.2 V and -40, 27 and 125 C, at
+27 C and 1.08 and 1.32 V, and at ss and ff at 1.2 V and 27 C. It gives each one's
+temperature coefficient, (f(125 C) - f(-40 C)) / f(27 C) per 100 K, its supply
+coefficient, (f(1.32 V) - f(1.08 V)) / f(1.2 V) per 100 mV, and ff over ss. The row
+`track_temp` wants the two temperature coefficients within 3 points. On the drawn part
+of ca7aada, `signoff sim signoff/frecon.toml track --corner tt` gave:
+
+| figure | mesh | ring |
+|---|---|---|
+| f at -40, 27, 125 C (GHz) | 0.9016, 0.8211, 0.7267 | 0.5913, 0.5800, 0.5630 |
+| temperature coefficient (%/100 K) | -12.91 | -2.96 |
+| supply coefficient (%/100 mV) | +14.14 | +16.46 |
+| ff over ss (%) | 36.54 | 48.06 |
+| track_temp (points) | 9.95 | |
+
+### What sets the coefficient
+
+Each variant below is the extraction of ca7aada's whole part (from `signoff sim
+signoff/frecon.toml freq --corner tt`) with the sizes of one group of devices edited,
+run in m3 for 14 ns with the frequency taken at t0 from 6 ns on, and the mean VDD
+current of the analog blocks over the same span (VDDC apart). The links and the tap
+buffers keep their sizes unless a row says otherwise. Ring and chord always keep one
+length and their 2:1 widths.
+
+| variant | f at -40, 27, 125 C (GHz) | coefficient (%/100 K) | I at tt (mA) |
+|---|---|---|---|
+| as drawn (ring and chord at L 0.22 um) | 0.9016, 0.8211, 0.7267 | -12.91 | 1.837 |
+| links a quarter as wide | 0.8970, 0.8142, 0.7154 | -13.51 | |
+| links twice as wide | 0.9006, 0.8233, 0.7355 | -12.16 | |
+| ring and chord at L 0.17 um, same W/L | 0.8789, 0.8266, 0.7610 | -8.64 | 1.731 |
+| ring and chord at L 0.15 um, same W/L | 0.8526, 0.8156, 0.7655 | -6.47 | 1.668 |
+| ring and chord at L 0.13 um, same W/L | 0.8231, 0.8027, 0.7685 | -4.12 | 1.600 |
+| ring and chord at L 0.13 um, same W | 1.2608, 1.2298, 1.1766 | -4.15 | |
+| NMOS at 0.22 um, PMOS at 0.13 um | 1.0992, 1.0266, 0.9326 | -9.83 | 2.113 |
+| NMOS at 0.13 um, PMOS at 0.22 um | 0.7630, 0.7244, 0.6730 | -7.53 | 1.586 |
+| both at 0.13 um, NMOS twice as strong as PMOS | 1.1786, 1.1512, 1.1176 | -3.22 | 2.346 |
+
+The channel length of the ring and chord inverters sets the coefficient. At 0.22 um their
+current is set by mobility, which falls with temperature; at the kit cells' 0.13 um it
+is closer to saturated velocity, and the falling threshold makes up most of the rest.
+Both device types must be short, and an NMOS stronger against its PMOS moves the
+coefficient another point towards the ring's. The width does not move it at a given
+length. The links move it by 1.35 points over a factor of eight in width. The ring
+to chord ratio and the header cannot set it (design review, case 34).
+
+### Phase spread of the candidates
+
+A shorter channel costs matching, because the kit spreads every device's length by a
+fixed 2 nm (1.54% at 0.13 um, 0.91% at 0.22 um) and its threshold by 3.9 mV um (NMOS)
+over the root of the gate area, which shrinks with the square of the length at the same
+W/L. The phase deck (`benches/phase.sp` from enable) was run on the same edited
+extractions at ss_cold with the kit's mismatch, seeds 1 to 8, either on every device or
+with `mm_ok=0` on all but ring and chord. The table gives the rms error of the 12 tap
+phases on the rising edge and the worst sorted step (rising edge only) over the seeds.
+Where a device is split into two separate instances of half the width, each gets its own
+draw, which averages the length spread; copies made with `m` would share one.
+
+| candidate | ring and chord only, rms m3, m5 (deg) | all devices, rms m3, m5 (deg) | worst step m3, m5 (deg) |
+|---|---|---|---|
+| as drawn | 0.437, 0.471 | 0.617, 0.610 | 2.82, 3.07 |
+| L 0.13 um, same W/L, 15% wider (s115) | 0.772, 0.801 | 0.823, 0.830 | 2.81, 3.36 |
+| s115 with links of twice the area | | 0.816, 0.816 | 3.00, 3.45 |
+| L 0.13 um, NMOS 1.75, PMOS 0.76 times the W/L (c2) | 0.660, 0.729 | 0.834, 0.814 | 3.96, 4.17 |
+| c2 with each device split in two (c2s2) | 0.578, 0.577 | 0.798, 0.783 | 2.81, 2.70 |
+| as c2s2 at L 0.15 um (c3s2) | 0.487, 0.490 | 0.731, 0.719 | 2.69, 2.46 |
+
+For s115 the other groups were also run alone: tap buffer first stage 0.330 and 0.342
+deg, links 0.393 and 0.405 deg. At 0.13 um the ring and chord take two to three times
+their variance of the drawn mesh, which the current allows no area to buy back (design
+review, case 32), and the weaker PMOS of c2 slows the node's rising edge, so the tap
+buffers' own spread counts for more. Seeds 9 to 24 were then run on the drawn mesh and
+on c3s2 (all devices). Over the 24 seeds the worst step has a mean of 1.608 and 1.594
+deg and a sigma of 0.487 and 0.551 deg on the drawn mesh (mean plus three sigma 3.07 and
+3.25 deg, m3 and m5), and 2.016 and 1.983 deg with a sigma of 0.431 and 0.463 deg on
+c3s2 (3.31 and 3.37 deg). The mean grows and the spread shrinks, so mean plus three sigma
+rises by 4 to 8%. Scaled from the 300-seed yield of the drawn mesh (3.32 and 3.40 deg,
+which takes the worse of the rising edge and the fundamental), c3s2 would give about 3.5
+to 3.6 deg. This is an estimate from 24 seeds of the rising edge, not a yield run.
+
+### Attempts
+
+| attempt | coefficient (%/100 K), track_temp | f at tt, slowest of ss_hot, ss_cold and ss at 1.08 V, 27 C (GHz) | I at tt (mA) | phase |
+|---|---|---|---|---|
+| 1: L 0.13 um, same W/L, 15% wider (s115) | -4.13, 1.17 | 0.900, 0.551 | 1.813 | ring and chord variance about 3 times, worst of 8 seeds 3.36 deg |
+| 2: L 0.13 um, NMOS-heavy (c2) | -3.11, 0.15 | 0.911, 0.566 | 1.836 | worst of 8 seeds 4.17 deg, over the row |
+| 3: L 0.15 um, NMOS-heavy, split in two (c3s2) | -5.18, 2.22 | 0.907, 0.570 | 1.866 | mean plus three sigma about 3.5 deg (estimate above) |
+
+The duty of t0 is 53.1% at tt for c3s2 against 54.6% as drawn before, and 52.4 to 52.9%
+at the ss points. Attempt 3 is the design drawn: ring and chord at L 0.15 um, each
+device as two separate instances stacked in its column, and the widths 3% below c3s2's
+so that the drawn part keeps room under 1.9 mA (ring NMOS 2 x 0.67 um and PMOS 2 x 1.06
+um, chord NMOS 2 x 0.34 um and PMOS 2 x 0.53 um). The mesh rows keep the height of the
+first drawing, so the core stays 94.1 um square and the channel, the pads and every
+node's wiring stay as they were.
+
+### The drawn mesh
+
+`signoff run signoff/con_core.toml` gave SIGNOFF PASS (zero DRC errors, an LVS match,
+core_step 0.41 to 0.65 deg, n4_padded caught), and `signoff run
+signoff/frecon_analog.toml` gave SIGNOFF PASS with part_step 0.73 deg at tt, a leaf
+clock skew of 0.64 ps at ff_cold and a tap load spread of 0.168 fF. On the extracted
+part, one `signoff sim signoff/frecon.toml BENCH` each:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | before |
+|---|---|---|---|---|---|
+| freq m3, m5 (GHz) | 0.8975, 0.8961 | 0.5649, 0.5643 | 0.5845, 0.5831 | 1.3729, 1.3705 | 0.821, 0.517, 0.613, 1.222 (m3) |
+| split of the modes (%) | 0.161 | 0.114 | 0.240 | 0.175 | 0.156 at tt |
+| t6 duty (%) | 52.9 | 52.7 to 52.8 | 52.3 to 52.4 | 53.9 | 54.6 at tt |
+| least read margin of s after t6, s_half after t0 (ps) | 119.4, 206.3 | 191.8, 328.3 | 198.6, 323.9 | 78.3, 144.1 | 65.9 for s at ff_cold |
+| phase, worst of 12 seeds m3, m5 (deg) | | | 2.96, 3.18 | | 3.04, 3.35 at ss_cold |
+| start from enable, worst of the 48 starts (ns) | | 4.39 | | | 4.43 at ss_hot |
+
+The supply bench gave 1.838 mA at tt (mesh and header 1.056, tap buffers 0.529,
+prescaler 0.253) against 1.842 mA before, because the mesh runs 9% faster on less gate
+charge. The slowest of the locked corners is now ss_hot at 0.564 GHz, 9.6% above 0.515
+GHz and 12.9% above the specification's 0.5 GHz, where it was 3.4% above 0.5 GHz. The
+track bench (`signoff sim signoff/frecon.toml track --corner tt`) gave:
+
+| figure | mesh | ring of kit cells |
+|---|---|---|
+| temperature coefficient (%/100 K) | -5.11 | -2.83 |
+| supply coefficient (%/100 mV) | +16.43 | +16.85 |
+| ff over ss (%) | 51.22 | 51.67 |
+| track_temp (points) | 2.28 | |
+
+The ring reads -2.83 rather than -2.96%/100 K because its kit inverters are now taken
+from the kit's layout, extracted, where the first run used the kit's SPICE. With the
+shorter channel the mesh follows kit logic over supply and process as well as over
+temperature.
+
+### The loop delay
+
+The split of the two modes is the mesh frequency times the m5 loop's extra delay
+(design review, case 30), which the temperature reading will need. From runs of 26 ns
+in each mode at tt and 1.2 V on the same extractions (frequency from 6 ns on):
+
+| mesh | -40 C: split (ppm), loop delay (ps) | 27 C | 125 C | loop delay coefficient (%/100 K) |
+|---|---|---|---|---|
+| as drawn | 1796, 1.992 | 1561, 1.901 | 1318, 1.814 | -5.7 |
+| c3s2 | 2048, 2.170 | 1518, 1.673 | 959, 1.107 | -38.5 |
+
+As drawn, the loop delay barely moves, so the split carries the mesh's own -12.9%/100 K
+with the supply taken out (-2.9 ppm/K). With the shorter ring and chord the mode loop's
+starved inverters, whose 1 um devices stay mobility-bound, give the loop delay a
+coefficient of its own, and the split moves -6.6 ppm/K, more than twice as much as
+today, although the mesh now moves only -5.2%/100 K.
