@@ -2,8 +2,8 @@
 
 # Device sizes (w l, um)
 array set size {
-    ring_p  {1.06 0.15}  ring_n  {0.67 0.15}
-    chord_p {0.53 0.15}  chord_n {0.34 0.15}
+    ring_p  {4.22 0.22}  ring_n  {1.15 0.22}
+    chord_p {2.11 0.22}  chord_n {0.58 0.22}
     link_p  {0.85 0.18}  link_n  {0.85 0.18}
     buf1_p  {2.7 0.4}    buf1_n  {1.8 0.4}
     buf2_p  {2.4 0.13}   buf2_n  {1.5 0.13}
@@ -41,14 +41,6 @@ proc w {name} { lindex $::size($name) 0 }
 proc l {name} { lindex $::size($name) 1 }
 proc h {name} { expr {max([w $name], 0.3)} }
 
-# Ring and chord devices are each drawn as two separate instances stacked in their
-# column, so each half gets its own length draw and the kit's fixed 2 nm length
-# spread averages down.
-array set copies {ring_p 2 ring_n 2 chord_p 2 chord_n 2}
-set copy_gap 0.45
-proc copies {name} { expr {[info exists ::copies($name)] ? $::copies($name) : 1} }
-proc stack_height {name} { expr {[copies $name] * [h $name] + ([copies $name] - 1) * $::copy_gap} }
-
 source $root/layout/paint.tcl
 
 # Place a device of the size table
@@ -67,22 +59,17 @@ proc column {x y1 y2} { rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y
 # Draw an inverter column: upper and lower device sharing one gate, drains joined
 # The gate contact sits in the gap on the source side, where no column runs.
 proc inverter {prefix upper lower x top_of_lower bottom_of_upper} {
-    for {set k 0} {$k < [copies $upper]} {incr k} {
-        set yu [expr {$bottom_of_upper + $k * ([h $upper] + $::copy_gap) + [h $upper] / 2.0}]
-        device ${prefix}_u[expr {$k ? $k : ""}] $upper $x $yu
-    }
-    for {set k 0} {$k < [copies $lower]} {incr k} {
-        set yl [expr {$top_of_lower - $k * ([h $lower] + $::copy_gap) - [h $lower] / 2.0}]
-        device ${prefix}_l[expr {$k ? $k : ""}] $lower $x $yl
-    }
+    set yu [expr {$bottom_of_upper + [h $upper] / 2.0}]
+    set yl [expr {$top_of_lower - [h $lower] / 2.0}]
+    device ${prefix}_u $upper $x $yu
+    device ${prefix}_l $lower $x $yl
     set len [expr {max([l $upper], [l $lower])}]
     rect poly [expr {$x - $len / 2.0}] $yl [expr {$x + $len / 2.0}] $yu
     set yg [expr {($top_of_lower + $bottom_of_upper) / 2.0}]
     set xg [expr {$x + $len / 2.0 + 0.45}]
     rect poly $x [expr {$yg - 0.15}] $xg [expr {$yg + 0.15}]
     polycontact $xg $yg
-    column [drain $upper $x] [expr {$top_of_lower - [stack_height $lower] + 0.2}] \
-        [expr {$bottom_of_upper + [stack_height $upper] - 0.2}]
+    column [drain $upper $x] [expr {$top_of_lower - 0.2}] [expr {$bottom_of_upper + 0.2}]
     return [list $xg $yg]
 }
 
@@ -101,14 +88,9 @@ set y_vdd 1.1
 set y_bgap0 [expr {$y_vdd + 0.7 + max([h buf1_p], [h buf2_p])}]
 set y_bgap1 [expr {$y_bgap0 + 0.9}]
 set y_vss [expr {$y_bgap1 + max([h buf1_n], [h buf2_n]) + 0.7}]
-set y_mgap0 [expr {$y_vss + 0.8 + max([stack_height ring_n], [stack_height chord_n], [h link_n] + 0.6)}]
+set y_mgap0 [expr {$y_vss + 0.8 + max([h ring_n], [h chord_n], [h link_n] + 0.6)}]
 set y_mgap1 [expr {$y_mgap0 + 0.9}]
-# The mesh rows keep the height of the first drawing, 8.07 um from VSS to VDDM, so the
-# channel, the pads and every node's wiring stay as balanced.
-set y_vddm [expr {$y_vss + 8.07}]
-if {$y_vddm < $y_mgap1 + max([stack_height ring_p], [stack_height chord_p], [h link_p] + 0.7) + 0.7} {
-    error "the mesh devices do not fit the rows"
-}
+set y_vddm [expr {$y_mgap1 + max([h ring_p], [h chord_p], [h link_p] + 0.7) + 0.7}]
 set y_bus [expr {$y_vddm + 1.1}]
 set y_pad [expr {$y_bus + 1.6}]
 set y_pad2 [expr {$y_pad + 1.1}]
