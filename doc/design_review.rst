@@ -299,12 +299,13 @@ the part that a case concerns is not built yet, the row says so and
        rings of kit logic, so it is a poor stand-in for logic speed over
        temperature.
      - moderate
-     - Ring and chord inverters at L 0.15 um, NMOS-heavy, each device as two
-       separate halves: the mesh moves -5.11%/100 K against -2.83%/100 K for a
-       fan-out-4 ring of 11 ``sg13g2_inv_1`` (design notes, "Tracking kit
-       logic").
+     - Not fixed. Ring and chord at L 0.15 um, NMOS-heavy and split in two,
+       moved -5.11%/100 K against -2.83%/100 K for a fan-out-4 ring of 11
+       ``sg13g2_inv_1``, but missed phase_m5 at tt (4.02 deg), so the drawn
+       mesh keeps L 0.22 um (design notes, "Tracking kit logic").
      - Bench ``track`` and its row ``track_temp`` (at most 3 points), which
-       also print both supply coefficients and ff over ss.
+       also print both supply coefficients and ff over ss. The row stands in
+       ``signoff/pending`` with three recorded attempts.
    * - 27
      - Reading the two modes one after the other turns supply drift into
        temperature. Each mode's reading moves 1409 ppm/mV and the split -2.54
@@ -384,9 +385,12 @@ the part that a case concerns is not built yet, the row says so and
      - Current is freed first from the tap buffers and the prescaler's
        copies. The length spread is averaged over separate parallel
        instances, because copies made with m share one draw.
-     - The grouped mismatch split run on each candidate before it was drawn
-       (design notes, "Tracking kit logic"), the phase rows, and ``make
-       yield`` (300 seeds at ss_cold) run again on the resized mesh.
+     - The grouped mismatch split run at ss_cold on each candidate before it
+       was drawn, and the phase rows and ``make yield`` on the one that was
+       drawn (design notes, "Tracking kit logic"). The drawn candidate kept the
+       ss_cold yield (mean plus three sigma 3.61 and 3.67 deg over 152 seeds)
+       but read 4.02 deg at tt, so the split must also be run at tt and
+       ff_cold.
    * - 33
      - Rings of kit logic buy their flat temperature curve with larger supply
        and process sensitivity, so a mesh that tracks them gains only 0.3 to

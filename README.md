@@ -31,44 +31,55 @@ The reported frequency is periods_x12 / (12 x 200 ns).
 
 ## Results
 
-Every figure comes from the whole sign-off run of the clean-clone `.ci/run` of this
-version, with the whole analog part (`frecon_analog`: core, tap sites, capture rank,
-clock tree, prescaler and its switch, header and grid) extracted from its layout with
-capacitance only. signoff's own table calls the analog figures "on the schematic"
-because the part's leaf cells are listed as schematics, but every transistor of the
-part ran from the extraction. The model rows compare the model with those runs, and
-the controller rows come from Icarus and from the routed controller. The last column
-gives the worst figure of the a640e68 run, where only the core was drawn.
+Every figure comes from the whole sign-off run of the clean-clone `.ci/run` of 842e6cc,
+with the whole analog part (`frecon_analog`: core, tap sites, capture rank, clock tree,
+prescaler and its switch, header and grid) extracted from its layout with capacitance
+only, and the fixture's kit inverters extracted from the kit's own layout (each deck's
+`cells.spice` names both as extracted by Magic). The model rows compare the model with
+those runs, and the controller rows come from Icarus and from the routed controller. The
+last column gives the worst figure of the clean-clone run of ca7aada, the same drawn
+part before the benches were shortened.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | margin | a640e68 |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | margin | ca7aada |
 |---|---|---|---|---|---|---|---|
-| freq_m3 (GHz) | 0.5 to 3 | 0.821 | 0.517 | 0.613 | 1.222 | 3.5% | 0.542 |
-| freq_m5 (GHz) | 0.5 to 3 | 0.820 | 0.517 | 0.612 | 1.220 | 3.4% | 0.541 |
-| read_err_m3 (%) | at most 0.2 | 0.026 | 0.013 | 0.003 | 0.010 | 87% | 0.024 |
-| read_err_m5 (%) | at most 0.2 | 0.020 | 0.030 | 0.033 | 0.001 | 83% | 0.029 |
-| startup (ns) | at most 10 | 2.71 | 4.43 | 4.38 | 1.83 | 56% | 4.09 |
-| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 3.06 | 69% | 2.72 |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | 2.70 | 2.83 | 3.04 | 2.57 | 24% | 3.59 |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | 2.95 | 3.07 | 3.35 | 2.72 | 16% | 3.58 |
-| fast_slow (%) | at least 20 | 36.5 | | | | 83% | 36.2 |
-| supply_current (mA) | at most 2 | 1.842 | | | | 8% | 1.829 |
-| idd_en_low (uA), ff at 1.32 V and 125 C | at most 10 | | | | 9.10 | 9% | 118.8 (no row) |
-| mode_gate_m3, m5 | at least 10 | 8.4e6, 4.6e7 | 6.9e5, 2.3e6 | 2.0e10, 3.7e11 | 4.3e7, 2.1e8 | large | 6.0e5 |
-| model_m3 (%) | at most 2 | 0.069 | 0.031 | 0.065 | 0.080 | 96% | 0.094 |
-| model_m5 (%) | at most 2 | 0.062 | 0.027 | 0.065 | 0.080 | 96% | 0.082 |
+| freq_m3 (GHz) | 0.5 to 3 | 0.821 | 0.517 | 0.613 | 1.223 | 3.5% | 0.517 |
+| freq_m5 (GHz) | 0.5 to 3 | 0.820 | 0.517 | 0.612 | 1.220 | 3.4% | 0.517 |
+| read_err_m3 (%) | at most 0.2 | 0.026 | 0.013 | 0.003 | 0.010 | 87% | 0.026 |
+| read_err_m5 (%) | at most 0.2 | 0.020 | 0.030 | 0.033 | 0.001 | 83% | 0.033 |
+| startup (ns) | at most 10 | 2.71 | 4.43 | 4.38 | 1.83 | 56% | 4.43 |
+| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 3.06 | 69% | 3.06 |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 2.69 | 2.83 | 3.04 | 2.59 | 24% | 3.04 |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 2.95 | 3.07 | 3.34 | 2.73 | 17% | 3.35 |
+| fast_slow (%) | at least 20 | 36.5 | | | | 83% | 36.5 |
+| supply_current (mA) | at most 2 | 1.842 | | | | 8% | 1.842 |
+| idd_en_low (uA), ff at 1.32 V and 125 C | at most 10 | | | | 9.10 | 9% | 9.10 |
+| mode_gate_m3, m5 | at least 10 | 8.4e6, 4.6e7 | 6.9e5, 2.3e6 | 2.0e10, 3.7e11 | 4.3e7, 2.1e8 | large | 6.9e5 |
+| mode_lines | at least 0.9 | 0.9999 | 0.9999 | 1.0 | 0.9999 | 11% | no row |
+| model_m3 (%) | at most 2 | 0.069 | 0.032 | 0.065 | 0.080 | 96% | 0.080 |
+| model_m5 (%) | at most 2 | 0.062 | 0.027 | 0.065 | 0.080 | 96% | 0.080 |
 | ctrl_bench, failures | 0 | 0 | | | | met | 0 |
 | ctrl_reset, unknown outputs | 0 | 0 | | | | met | 0 |
 | flow_violations | 0 | 0 | | | | met | 0 |
 | flow_setup_slack (ns) | at least 0 | 0.104 | | | | met | 0.104 |
 | flow_hold_slack (ns) | at least 0 | 0.089 | | | | met | 0.089 |
+| track_temp (points, %/100 K) | at most 3 | 10.08 | | | | missed, pending | no row |
 
-The stretch rows (phase within 2 deg) are missed, and every other row is met. The
-phase rows at 12 seeds have little margin at ss_cold, so the phase step was also run
-with 300 seeds there, outside CI (`make yield`): mean plus three sigma is 3.32 deg in
-m3 and 3.40 deg in m5, and none of the 300 samples exceeds 4 deg (worst 3.40 and
-3.60 deg). The slowest corner
-now runs 3.4% above the 0.5 GHz floor, because each tap carries about 6 fF of drawn
-wiring where the benches of a640e68 gave it 2 fF.
+The stretch rows (phase within 2 deg) are missed, and so is the project's own row
+track_temp, which stands in `signoff/pending` (see the speed against kit logic); every
+other row is met, and the run's verdict for frecon is SIGNOFF OPEN. The phase rows at 12
+seeds have little margin at ss_cold, so the phase step was also run with 300 seeds there,
+outside CI, on this drawn mesh (`make yield` of 44894af): mean plus three sigma is 3.32
+deg in m3 and 3.40 deg in m5, and none of the 300 samples exceeds 4 deg (worst 3.40 and
+3.60 deg). The slowest corner runs 3.4% above the 0.5 GHz floor.
+
+The bench `track` runs the mesh beside a fan-out-4 ring of 11 `sg13g2_inv_1` at tt
+(same run). The mesh moves -12.91%/100 K in temperature against -2.83%/100 K for the
+ring, +14.14 against +16.85%/100 mV in supply, and 36.5 against 51.7% from ss to ff.
+The row track_temp wants the temperature coefficients within 3 points. A mesh with its
+ring and chord at 0.15 um, NMOS-heavy and each device split in two, met it at 2.28
+points within 1.838 mA and 0.564 GHz at ss_hot, but read 4.02 deg on phase_m5 at tt, so
+the drawn mesh keeps its 0.22 um channel; `doc/design_notes.md` ("Tracking kit logic")
+records the analysis, the three attempts and the loop delay's own coefficient.
 
 `signoff run signoff/frecon_analog.toml` signs off the drawn part alone: zero DRC
 errors, an LVS match, a tap load spread of 0.17 fF (at most 0.5 fF), a leaf clock skew of
@@ -197,10 +208,10 @@ core and on the whole part with `layout/kit_rules.py`: every N+ area outside a w
 runs the controller through the kit's OpenROAD flow to a routed layout under
 `build/flow/` and prints its violations and slack (about 5 CPU minutes). `make
 signoff` runs the whole sign-off of frecon, and `signoff run signoff/con_core.toml`
-signs off the drawn core alone. The whole `.ci/run` took 62 minutes and 330 CPU minutes
-alone on 8 cores (the aim is 170, see `signoff/pending`). `make crossings` runs the
-shortest bench of each block at the crossings of the specification's ranges, outside
-CI. `make yield` runs the phase bench at ss_cold with 300 fixed mismatch seeds
+signs off the drawn core alone. The whole `.ci/run` took CI_WALL minutes and CI_CPU CPU
+minutes on 8 cores (the aim is 170, see `signoff/pending`). `make crossings` runs the
+shortest bench of each block on the whole drawn part at the crossings of the
+specification's ranges, among them ss at 1.08 V and 27 C, outside CI. `make yield` runs the phase bench at ss_cold with 300 fixed mismatch seeds
 (`YIELD_SAMPLES`, `YIELD_JOBS`), outside CI, and `meas/yield.py` prints the mean, sigma,
 mean plus three sigma and fraction above 4 deg of each mode. `.ci/run` is what CI runs.
 
@@ -213,8 +224,8 @@ step. Counted pauses leave the time steps, and so the figures, those of one unin
 `make plots` draws the datasheet's plots into `doc/` from a sign-off run (`PLOTS_RUN`, by default
 `build/signoff/frecon`) and its model runs (`PLOTS_MODEL`, by default `spec/model` in that run).
 The script stops with a message if a run folder, file or figure is missing, and draws nothing
-then. The plots in `doc/` come from the whole sign-off run of the results table, with con_core
-extracted. Each plot names its source and view under it.
+then. The plots in `doc/` come from the whole sign-off run of the results table, with the whole
+analog part extracted. Each plot names its source and view under it.
 
 | plot | contents |
 |---|---|
@@ -222,6 +233,7 @@ extracted. Each plot names its source and view under it.
 | `doc/phase_mismatch.png` | phase step error of the 12 mismatch seeds at each corner, both modes, against the 4 deg limit |
 | `doc/startup_ss_hot.png` | the 12 taps after enable in m5 at ss_hot, the slowest start |
 | `doc/supply_current.png` | supply current by block at tt |
+| `doc/track_temp.png` | mesh and a ring of kit cells against temperature at tt, each normalised to 27 C |
 
 | folder | contents |
 |---|---|

@@ -73,6 +73,31 @@ reading takes 28 clk cycles from the start pulse to done.
 The sign-off corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
 -40 C) and ff_cold (1.32 V, -40 C).
 
+## Speed against kit logic
+
+The reading should follow logic made of the kit's own cells. The bench `track` runs the
+mesh beside a fan-out-4 ring of 11 `sg13g2_inv_1` at tt and gives each one's
+sensitivities (whole sign-off run of Results, extracted part, the ring's cells from the
+kit's own layout):
+
+| sensitivity | mesh | ring of kit cells |
+|---|---|---|
+| temperature, tt, 1.2 V, (f(125 C) - f(-40 C)) / f(27 C) (%/100 K) | -12.91 | -2.83 |
+| supply, tt, 27 C, (f(1.32 V) - f(1.08 V)) / f(1.2 V) (%/100 mV) | +14.14 | +16.85 |
+| process, ff over ss at 1.2 V and 27 C (%) | 36.5 | 51.7 |
+
+Over supply the mesh moves a little less than the ring and over process clearly less,
+but over temperature it moves about four times as fast, because the ring and chord inverters use a channel of
+0.22 um for matching, where the kit cells use 0.13 um. If you hold the reading constant
+with an adaptive supply, the supply rises by about 80 mV from 27 to 125 C, where logic of
+the kit's cells needs about 16 mV (each figure is the fall of frequency over the supply
+slope at 27 C). The row `track_temp`, the two temperature coefficients within 3 points,
+is not met (10.08 points) and stands in `signoff/pending`. A mesh with its ring and
+chord at 0.15 um met it (2.28 points, -5.11 against -2.83%/100 K) but missed the phase rows at tt, so it is
+not the drawn design (design notes, "Tracking kit logic").
+
+![mesh and kit ring against temperature](track_temp.png)
+
 ## Prescaler read region
 
 The choice between s and s_half holds only inside a region of the prescaler's delays.
@@ -134,44 +159,46 @@ You can form the reading again from the chain with the decoding of steps 4 and 5
 
 ## Results
 
-Every figure comes from the whole sign-off run of the clean-clone `.ci/run` of this
-version, with the whole analog part (`frecon_analog`: core, tap sites, capture rank,
-clock tree, prescaler and its switch, header and grid) extracted from its layout with
-capacitance only. signoff's own table calls the analog figures "on the schematic"
-because the part's leaf cells are listed as schematics, but every transistor of the
-part ran from the extraction. The model rows compare the model with those runs, and
-the controller rows come from Icarus and from the routed controller. The last column
-gives the worst figure of the a640e68 run, where only the core was drawn.
+Every figure comes from the whole sign-off run of the clean-clone `.ci/run` of 842e6cc,
+with the whole analog part (`frecon_analog`: core, tap sites, capture rank, clock tree,
+prescaler and its switch, header and grid) extracted from its layout with capacitance
+only, and the fixture's kit inverters extracted from the kit's own layout (each deck's
+`cells.spice` names both as extracted by Magic). The model rows compare the model with
+those runs, and the controller rows come from Icarus and from the routed controller. The
+last column gives the worst figure of the clean-clone run of ca7aada, the same drawn
+part before the benches were shortened.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | margin | a640e68 |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | margin | ca7aada |
 |---|---|---|---|---|---|---|---|
-| freq_m3 (GHz) | 0.5 to 3 | 0.821 | 0.517 | 0.613 | 1.222 | 3.5% | 0.542 |
-| freq_m5 (GHz) | 0.5 to 3 | 0.820 | 0.517 | 0.612 | 1.220 | 3.4% | 0.541 |
-| read_err_m3 (%) | at most 0.2 | 0.026 | 0.013 | 0.003 | 0.010 | 87% | 0.024 |
-| read_err_m5 (%) | at most 0.2 | 0.020 | 0.030 | 0.033 | 0.001 | 83% | 0.029 |
-| startup (ns) | at most 10 | 2.71 | 4.43 | 4.38 | 1.83 | 56% | 4.09 |
-| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 3.06 | 69% | 2.72 |
-| phase_m3, worst of 12 seeds (deg) | at most 4 | 2.70 | 2.83 | 3.04 | 2.57 | 24% | 3.59 |
-| phase_m5, worst of 12 seeds (deg) | at most 4 | 2.95 | 3.07 | 3.35 | 2.72 | 16% | 3.58 |
-| fast_slow (%) | at least 20 | 36.5 | | | | 83% | 36.2 |
-| supply_current (mA) | at most 2 | 1.842 | | | | 8% | 1.829 |
-| idd_en_low (uA), ff at 1.32 V and 125 C | at most 10 | | | | 9.10 | 9% | 118.8 (no row) |
-| mode_gate_m3, m5 | at least 10 | 8.4e6, 4.6e7 | 6.9e5, 2.3e6 | 2.0e10, 3.7e11 | 4.3e7, 2.1e8 | large | 6.0e5 |
-| model_m3 (%) | at most 2 | 0.069 | 0.031 | 0.065 | 0.080 | 96% | 0.094 |
-| model_m5 (%) | at most 2 | 0.062 | 0.027 | 0.065 | 0.080 | 96% | 0.082 |
+| freq_m3 (GHz) | 0.5 to 3 | 0.821 | 0.517 | 0.613 | 1.223 | 3.5% | 0.517 |
+| freq_m5 (GHz) | 0.5 to 3 | 0.820 | 0.517 | 0.612 | 1.220 | 3.4% | 0.517 |
+| read_err_m3 (%) | at most 0.2 | 0.026 | 0.013 | 0.003 | 0.010 | 87% | 0.026 |
+| read_err_m5 (%) | at most 0.2 | 0.020 | 0.030 | 0.033 | 0.001 | 83% | 0.033 |
+| startup (ns) | at most 10 | 2.71 | 4.43 | 4.38 | 1.83 | 56% | 4.43 |
+| startup_ff_hot_lv (ns), ff at 1.08 V and 125 C | at most 10 | | | | 3.06 | 69% | 3.06 |
+| phase_m3, worst of 12 seeds (deg) | at most 4 | 2.69 | 2.83 | 3.04 | 2.59 | 24% | 3.04 |
+| phase_m5, worst of 12 seeds (deg) | at most 4 | 2.95 | 3.07 | 3.34 | 2.73 | 17% | 3.35 |
+| fast_slow (%) | at least 20 | 36.5 | | | | 83% | 36.5 |
+| supply_current (mA) | at most 2 | 1.842 | | | | 8% | 1.842 |
+| idd_en_low (uA), ff at 1.32 V and 125 C | at most 10 | | | | 9.10 | 9% | 9.10 |
+| mode_gate_m3, m5 | at least 10 | 8.4e6, 4.6e7 | 6.9e5, 2.3e6 | 2.0e10, 3.7e11 | 4.3e7, 2.1e8 | large | 6.9e5 |
+| mode_lines | at least 0.9 | 0.9999 | 0.9999 | 1.0 | 0.9999 | 11% | no row |
+| model_m3 (%) | at most 2 | 0.069 | 0.032 | 0.065 | 0.080 | 96% | 0.080 |
+| model_m5 (%) | at most 2 | 0.062 | 0.027 | 0.065 | 0.080 | 96% | 0.080 |
 | ctrl_bench, failures | 0 | 0 | | | | met | 0 |
 | ctrl_reset, unknown outputs | 0 | 0 | | | | met | 0 |
 | flow_violations | 0 | 0 | | | | met | 0 |
 | flow_setup_slack (ns) | at least 0 | 0.104 | | | | met | 0.104 |
 | flow_hold_slack (ns) | at least 0 | 0.089 | | | | met | 0.089 |
+| track_temp (points, %/100 K) | at most 3 | 10.08 | | | | missed, pending | no row |
 
-The stretch rows (phase within 2 deg) are missed, and every other row is met. The
-phase rows at 12 seeds have little margin at ss_cold, so the phase step was also run
-with 300 seeds there, outside CI (`make yield`): mean plus three sigma is 3.32 deg in
-m3 and 3.40 deg in m5, and none of the 300 samples exceeds 4 deg (worst 3.40 and
-3.60 deg). The slowest corner
-now runs 3.4% above the 0.5 GHz floor, because each tap carries about 6 fF of drawn
-wiring where the benches of a640e68 gave it 2 fF.
+The stretch rows (phase within 2 deg) are missed, and so is the project's own row
+track_temp, which stands in `signoff/pending` (see the speed against kit logic); every
+other row is met, and the run's verdict for frecon is SIGNOFF OPEN. The phase rows at 12
+seeds have little margin at ss_cold, so the phase step was also run with 300 seeds there,
+outside CI, on this drawn mesh (`make yield` of 44894af): mean plus three sigma is 3.32
+deg in m3 and 3.40 deg in m5, and none of the 300 samples exceeds 4 deg (worst 3.40 and
+3.60 deg). The slowest corner runs 3.4% above the 0.5 GHz floor.
 
 `signoff run signoff/frecon_analog.toml` signs off the drawn part alone: zero DRC
 errors, an LVS match, a tap load spread of 0.17 fF (at most 0.5 fF), a leaf clock skew of

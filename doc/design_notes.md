@@ -1296,38 +1296,37 @@ to 3.6 deg. This is an estimate from 24 seeds of the rising edge, not a yield ru
 |---|---|---|---|---|
 | 1: L 0.13 um, same W/L, 15% wider (s115) | -4.13, 1.17 | 0.900, 0.551 | 1.813 | ring and chord variance about 3 times, worst of 8 seeds 3.36 deg |
 | 2: L 0.13 um, NMOS-heavy (c2) | -3.11, 0.15 | 0.911, 0.566 | 1.836 | worst of 8 seeds 4.17 deg, over the row |
-| 3: L 0.15 um, NMOS-heavy, split in two (c3s2) | -5.18, 2.22 | 0.907, 0.570 | 1.866 | mean plus three sigma about 3.5 deg (estimate above) |
+| 3: L 0.15 um, NMOS-heavy, split in two (c3s2), drawn 3% narrower | -5.18, 2.22 (drawn: -5.11, 2.28) | 0.907, 0.570 (drawn: 0.898, 0.564) | 1.866 (drawn: 1.838) | ss_cold estimate about 3.5 deg; drawn: 4.02 deg at tt, over the row |
 
-The duty of t0 is 53.1% at tt for c3s2 against 54.6% as drawn before, and 52.4 to 52.9%
-at the ss points. Attempt 3 is the design drawn: ring and chord at L 0.15 um, each
-device as two separate instances stacked in its column, and the widths 3% below c3s2's
-so that the drawn part keeps room under 1.9 mA (ring NMOS 2 x 0.67 um and PMOS 2 x 1.06
-um, chord NMOS 2 x 0.34 um and PMOS 2 x 0.53 um). The mesh rows keep the height of the
-first drawing, so the core stays 94.1 um square and the channel, the pads and every
-node's wiring stay as they were.
+The duty of t0 is 53.1% at tt for c3s2 against 54.6% as drawn, and 52.4 to 52.9% at the
+ss points. Attempt 3 was drawn (commit 79c7b99): ring and chord at L 0.15 um, each device
+as two separate instances stacked in its column, and the widths 3% below c3s2's so that
+the drawn part keeps room under 1.9 mA (ring NMOS 2 x 0.67 um and PMOS 2 x 1.06 um, chord
+NMOS 2 x 0.34 um and PMOS 2 x 0.53 um). The mesh rows kept the height of the first
+drawing, so the core stayed 94.1 um square with its channel, pads and node wiring.
 
-### The drawn mesh
+### Attempt 3 drawn
 
 `signoff run signoff/con_core.toml` gave SIGNOFF PASS (zero DRC errors, an LVS match,
 core_step 0.41 to 0.65 deg, n4_padded caught), and `signoff run
-signoff/frecon_analog.toml` gave SIGNOFF PASS with part_step 0.73 deg at tt, a leaf
-clock skew of 0.64 ps at ff_cold and a tap load spread of 0.168 fF. On the extracted
-part, one `signoff sim signoff/frecon.toml BENCH` each:
+signoff/frecon_analog.toml` gave SIGNOFF PASS with part_step 0.73 deg at tt, a leaf clock
+skew of 0.64 ps at ff_cold and a tap load spread of 0.168 fF. On the extracted part, one
+`signoff sim signoff/frecon.toml BENCH` each, and the phase, start-up and reading benches
+of the clean-clone `.ci/run` of e3d2c19, which was stopped once phase_m5 had failed:
 
-| figure | tt | ss_hot | ss_cold | ff_cold | before |
+| figure | tt | ss_hot | ss_cold | ff_cold | drawn mesh (ca7aada) |
 |---|---|---|---|---|---|
 | freq m3, m5 (GHz) | 0.8975, 0.8961 | 0.5649, 0.5643 | 0.5845, 0.5831 | 1.3729, 1.3705 | 0.821, 0.517, 0.613, 1.222 (m3) |
 | split of the modes (%) | 0.161 | 0.114 | 0.240 | 0.175 | 0.156 at tt |
 | t6 duty (%) | 52.9 | 52.7 to 52.8 | 52.3 to 52.4 | 53.9 | 54.6 at tt |
-| least read margin of s after t6, s_half after t0 (ps) | 119.4, 206.3 | 191.8, 328.3 | 198.6, 323.9 | 78.3, 144.1 | 65.9 for s at ff_cold |
-| phase, worst of 12 seeds m3, m5 (deg) | | | 2.96, 3.18 | | 3.04, 3.35 at ss_cold |
-| start from enable, worst of the 48 starts (ns) | | 4.39 | | | 4.43 at ss_hot |
+| phase, worst of 12 seeds m3, m5 (deg) | 3.46, 4.02 | 3.02, 3.45 | 2.96, 3.18 | 3.21, 3.15 | 2.70, 2.95 at tt |
+| read_err m3, m5 (%) | 0.008, 0.029 | 0.016, 0.017 | 0.059, 0.038 | 0.004, 0.003 | at most 0.033 |
+| startup, worst start (ns) | 2.73 | 4.39 | 5.64 | 1.76 | 4.43 at ss_hot |
 
-The supply bench gave 1.838 mA at tt (mesh and header 1.056, tap buffers 0.529,
-prescaler 0.253) against 1.842 mA before, because the mesh runs 9% faster on less gate
-charge. The slowest of the locked corners is now ss_hot at 0.564 GHz, 9.6% above 0.515
-GHz and 12.9% above the specification's 0.5 GHz, where it was 3.4% above 0.5 GHz. The
-track bench (`signoff sim signoff/frecon.toml track --corner tt`) gave:
+ss at 1.08 V and 27 C gave 0.5706 and 0.5695 GHz (`signoff sim benches/crossings.toml
+freq --corner ss_typ_lv --samples 0`, whole part), the supply bench 1.838 mA at tt (mesh
+and header 1.056, tap buffers 0.529, prescaler 0.253) against 1.842 mA, and the track
+bench (`signoff sim signoff/frecon.toml track --corner tt`):
 
 | figure | mesh | ring of kit cells |
 |---|---|---|
@@ -1337,9 +1336,24 @@ track bench (`signoff sim signoff/frecon.toml track --corner tt`) gave:
 | track_temp (points) | 2.28 | |
 
 The ring reads -2.83 rather than -2.96%/100 K because its kit inverters are now taken
-from the kit's layout, extracted, where the first run used the kit's SPICE. With the
-shorter channel the mesh follows kit logic over supply and process as well as over
-temperature.
+from the kit's layout, extracted, where the first run of the bench used the kit's SPICE.
+`make yield YIELD_JOBS=5` was stopped with the clean-clone run after 152 of its 300
+seeds at ss_cold, from enable: mean 2.104 and 2.122 deg, sigma 0.500 and 0.515 deg, mean
+plus three sigma 3.61 and 3.67 deg (m3, m5), and one sample above 4 deg (4.08 deg in m5).
+
+**phase_m5 missed 4 deg at tt with the tracking mesh.** Symptom: sample 11 at tt read
+4.02 deg on the rising edge in m5 (3.46 deg in m3). The worst of 12 seeds rose at tt from
+2.70 and 2.95 deg (m3, m5) to 3.46 and 4.02 deg and at ff_cold from 2.57 and 2.72 to 3.21
+and 3.15 deg, while ss_cold fell from 3.04 and 3.35 to 2.96 and 3.18 deg. Cause:
+the candidates were compared at ss_cold alone, where the threshold spread dominates,
+but at the higher overdrive of tt and ff_cold the current follows the channel length
+more, and the fixed 2 nm length spread of a 0.15 um device is 1.33% against 0.91% at
+0.22 um, so the worst corner of the phase rows moved to tt. Fix: none in this step. The
+drawn mesh returns to the ring and chord at L 0.22 um (842e6cc), which keeps every locked
+row met, and `track_temp` stays pending with attempt 3's 2.28 points as its best figure.
+A further attempt must run the grouped mismatch split at tt and ff_cold as well, and
+needs more channel area than 1.9 mA buys at the tap buffers' and prescaler copies'
+present current, which is where current must be freed first (design review, case 32).
 
 ### The loop delay
 
