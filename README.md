@@ -208,7 +208,7 @@ core and on the whole part with `layout/kit_rules.py`: every N+ area outside a w
 runs the controller through the kit's OpenROAD flow to a routed layout under
 `build/flow/` and prints its violations and slack (about 5 CPU minutes). `make
 signoff` runs the whole sign-off of frecon, and `signoff run signoff/con_core.toml`
-signs off the drawn core alone. The whole `.ci/run` took CI_WALL minutes and CI_CPU CPU
+signs off the drawn core alone. The whole `.ci/run` took 41 minutes and 210 CPU
 minutes on 8 cores (the aim is 170, see `signoff/pending`). `make crossings` runs the
 shortest bench of each block on the whole drawn part at the crossings of the
 specification's ranges, among them ss at 1.08 V and 27 C, outside CI. `make yield` runs the phase bench at ss_cold with 300 fixed mismatch seeds

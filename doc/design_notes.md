@@ -1207,6 +1207,39 @@ Together the four steps should take about 40 CPU minutes (phase 16, start-up 13,
 first readings 3, the fault 8) off the 330 of the clean-clone run. They were not timed
 in a whole run.
 
+The clean-clone `.ci/run` of 842e6cc, with the four steps, the track and mode benches and
+the drawn mesh of ca7aada, took 41.2 minutes of wall time and 210 CPU minutes (`/usr/bin/time
+-v`, user 208.8 and system 1.4 minutes) alone on this session's 8 cores: 276 tests
+passed, SIGNOFF PASS for con_core, frecon_analog, hdr and tspc, and SIGNOFF OPEN for
+frecon with track_temp alone open. The time of each bench, first to last file of each run
+folder, summed:
+
+| bench | minutes |
+|---|---|
+| reading_m5 | 55.1 |
+| reading_m3 | 47.9 |
+| phase (48 samples) | 42.6 |
+| startup | 33.8 |
+| model | 11.7 |
+| freq | 7.3 |
+| track | 6.5 |
+| flow | 6.2 |
+| fastslow | 3.7 |
+| ctrl | 2.2 |
+| supply | 1.8 |
+| standby | 0.7 |
+| mode | 0.6 |
+| startup_enable | 0.4 |
+
+The clean-clone run of ca7aada was not repeated on this machine, so the whole run is not
+compared side by side. Its 330 CPU minutes came from another session's machine, and a
+clean-clone run of ca7aada on another 8-core machine is reported at 224 CPU minutes and
+42 minutes, so the 210 minutes here do not show a cut of a fifth. The benches that the
+steps changed were timed side by side above (phase 794 against 648 s at ss_cold, start-up
+803 against 624 s at ss_hot, the two first reading runs 2.6 minutes less, the fault about
+9 minutes less), about 12% of the whole run. The readings are now the largest part, and
+the next lever is the capture rank's 640 transistors (design review, case 35).
+
 ## Tracking kit logic
 
 The speed reading should move with temperature as logic of the kit's own cells does.
