@@ -1123,7 +1123,7 @@ nets and runs on the extracted part alone. `make yield` and `make crossings` run
 `benches/phase_enable.sp` (`-D phase_deck=phase_enable`), the deck from enable as it was,
 so every one of their samples starts from enable, and sample 2 at ss_cold gave 2.1484 and
 2.6229 deg there as before. A wound run settles within 2 ns: on samples 1 and 2 run
-wound without the lead, the m3 figure over a window opened 2 ns after the start lay
+wound with no settling time before the window, the m3 figure over a window opened 2 ns after the start lay
 within the spread of the figures over later windows (0.05 deg at ss_cold and tt, 0.13
 deg at ss_hot). `signoff sim signoff/frecon.toml phase --corner C` on
 both versions gave:
@@ -1387,6 +1387,12 @@ row met, and `track_temp` stays pending with attempt 3's 2.28 points as its best
 A further attempt must run the grouped mismatch split at tt and ff_cold as well, and
 needs more channel area than 1.9 mA buys at the tap buffers' and prescaler copies'
 present current, which is where current must be freed first (design review, case 32).
+
+The crossings now run on the whole drawn part, like the sign-off benches, and include ss
+at 1.08 V and 27 C (`ss_typ_lv`). On the mesh as kept, `signoff sim benches/crossings.toml
+freq --corner ss_typ_lv --samples 0` gave 0.5674 and 0.5666 GHz (m3, m5), above ss_hot's
+0.517 GHz, so ss_hot stays the slowest point. `make crossings` was not run whole in this
+step.
 
 ### The loop delay
 
