@@ -1279,7 +1279,7 @@ length and their 2:1 widths.
 | ring and chord at L 0.13 um, same W | 1.2608, 1.2298, 1.1766 | -4.15 | |
 | NMOS at 0.22 um, PMOS at 0.13 um | 1.0992, 1.0266, 0.9326 | -9.83 | 2.113 |
 | NMOS at 0.13 um, PMOS at 0.22 um | 0.7630, 0.7244, 0.6730 | -7.53 | 1.586 |
-| both at 0.13 um, NMOS twice as strong as PMOS | 1.1786, 1.1512, 1.1176 | -3.22 | 2.346 |
+| both at 0.13 um, NMOS 2.3 and PMOS 1.0 times the same-W/L width | 1.1786, 1.1512, 1.1176 | -3.22 | 2.346 |
 
 The channel length of the ring and chord inverters sets the coefficient. At 0.22 um their
 current is set by mobility, which falls with temperature; at the kit cells' 0.13 um it
@@ -1331,8 +1331,9 @@ to 3.6 deg. This is an estimate from 24 seeds of the rising edge, not a yield ru
 | 2: L 0.13 um, NMOS-heavy (c2) | -3.11, 0.15 | 0.911, 0.566 | 1.836 | worst of 8 seeds 4.17 deg, over the row |
 | 3: L 0.15 um, NMOS-heavy, split in two (c3s2), drawn 3% narrower | -5.18, 2.22 (drawn: -5.11, 2.28) | 0.907, 0.570 (drawn: 0.898, 0.564) | 1.866 (drawn: 1.838) | ss_cold estimate about 3.5 deg; drawn: 4.02 deg at tt, over the row |
 
-The duty of t0 is 53.1% at tt for c3s2 against 54.6% as drawn, and 52.4 to 52.9% at the
-ss points. Attempt 3 was drawn (commit 79c7b99): ring and chord at L 0.15 um, each device
+The netlist attempts are taken against the ring's -2.96%/100 K of the first track run,
+and the drawn one against the -2.83%/100 K of its own run. The duty of t0 is 53.1% at tt
+for c3s2 against 54.6% as drawn, and 52.4 to 52.9% at the ss points. Attempt 3 was drawn (commit 79c7b99): ring and chord at L 0.15 um, each device
 as two separate instances stacked in its column, and the widths 3% below c3s2's so that
 the drawn part keeps room under 1.9 mA (ring NMOS 2 x 0.67 um and PMOS 2 x 1.06 um, chord
 NMOS 2 x 0.34 um and PMOS 2 x 0.53 um). The mesh rows kept the height of the first
