@@ -1231,8 +1231,10 @@ folder, summed:
 | mode | 0.6 |
 | startup_enable | 0.4 |
 
-The clean-clone run of ca7aada was not repeated on this machine, so the whole run is not
-compared side by side. Its 330 CPU minutes came from another session's machine, and a
+A second clean-clone run, of f1454d7 (docs changed only), took 39.0 minutes and 198 CPU
+minutes (user 196.3, system 1.4) with the same verdicts, so the run's CPU time varies by
+about 6% between two runs of one design on this machine. The clean-clone run of ca7aada
+was not repeated on this machine, so the whole run is not compared side by side. Its 330 CPU minutes came from another session's machine, and a
 clean-clone run of ca7aada on another 8-core machine is reported at 224 CPU minutes and
 42 minutes, so the 210 minutes here do not show a cut of a fifth. The benches that the
 steps changed were timed side by side above (phase 794 against 648 s at ss_cold, start-up
