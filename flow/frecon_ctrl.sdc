@@ -24,12 +24,13 @@ set_load 0.01 [all_outputs]
 
 # Capture rank
 # The capture rank is 16 kit flip-flops (sg13g2_dfrbpq_1) behind two levels of clock
-# buffers of its own. Buffers and clock-to-output add up to about 0.6 ns at the slow
-# corner and at least 0.2 ns at the fast one, so the inputs settle within 0.8 ns of
-# the clk edge at the port and hold for at least 0.1 ns.
+# buffers of its own. The words cross the part on long routes behind those buffers,
+# and the controller registers them a whole clk cycle after the capture, so budget a
+# fifth of the period for them, as for the processor's inputs. They hold for at least
+# 0.1 ns.
 set capture [get_ports {cap_taps[*] cap_s[*] cap_h[*]}]
 set_driving_cell -lib_cell sg13g2_dfrbpq_1 -pin Q $capture
-set_input_delay -clock clk -max 0.8 $capture
+set_input_delay -clock clk -max 2.0 $capture
 set_input_delay -clock clk -min 0.1 $capture
 
 # Inputs from the processor

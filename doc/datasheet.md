@@ -26,9 +26,10 @@ taps and the prescaler at both edges of the window.
 3. The window opens at a rising clk edge t_a and closes 20 cycles later at t_b. At both
    edges the capture rank takes the 12 taps, the prescaler state s and its copy s_half,
    and the controller samples its coarse counters R and F.
-4. The controller decodes the fine phase r (0 to 11) from the front of the sorted taps,
-   takes the prescaler state k from s for r of 0 to 4 and from s_half for r of 5 to 11,
-   and the coarse count from R or F as k selects.
+4. The controller takes a majority of three over each sorted tap and its two
+   neighbours, and decodes the fine phase r (0 to 11) from the one front that remains.
+   It takes the prescaler state k from s for r of 0 to 4 and from s_half for r of 5 to
+   11, and the coarse count from R or F as k selects.
 5. Two cycles after t_b it sets periods_x12 = 12 (4 dN + dk) + dr and raises done.
 
 The mesh frequency is then

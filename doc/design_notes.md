@@ -432,7 +432,7 @@ The flow repairs and reports the slow corner (1.08 V, 125 C) and the fast corner
 |---|---|---|
 | clk | 10 ns | reference clock |
 | q | 1.667 ns | a quarter of the mesh at 2.4 GHz |
-| cap_taps, cap_s, cap_h | input delay 0.1 to 0.8 ns | clock buffers and clock-to-output of the capture rank |
+| cap_taps, cap_s, cap_h | input delay 0.1 to 2.0 ns | clock tree, route and clock-to-output of the capture rank |
 | other inputs | input delay 0.1 to 2.0 ns | the processor's registers on clk |
 | outputs | output delay 0 to 2.0 ns | the processor's registers on clk |
 | R and F to the clk domain | at most 0.521 ns, no hold check | settle within 1.25 mesh periods of the q edge |
