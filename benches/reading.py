@@ -158,9 +158,11 @@ def counted_edges(edges, start, stop, until):
     if len(fitted) < 2:
         raise simulate.SimulationError(f"{len(fitted)} q edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, "
                                        "at least 2 needed for a period")
-    period, origin = np.polyfit(np.arange(len(fitted)), fitted, 1)
-    if period <= 0:
+    # Each edge must come after the one before: the fitted slope alone can be left a
+    # rounding error above zero by edges that do not advance
+    if np.any(np.diff(fitted) <= 0):
         raise simulate.SimulationError("the q edges do not advance")
+    period, origin = np.polyfit(np.arange(len(fitted)), fitted, 1)
     return origin + period * np.arange(int(np.ceil((until - origin) / period)) + 1)
 
 
