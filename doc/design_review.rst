@@ -439,8 +439,8 @@ the part that a case concerns is not built yet, the row says so and
      - One phase sample a corner still starts from enable, and ``make yield``
        starts all 300 seeds from enable.
    * - 37
-     - The capture words' input delay of 0.8 ns was below the drawn part's, and
-       the datasheet's decoding left out the majority of three.
+     - The capture words' 0.8 ns input delay was below their delay on the drawn
+       part, and the datasheet's decoding omitted the majority of three.
      - moderate
      - Input delay 2.0 ns; datasheet step 4 names the majority.
-     - Bench ``flow``; the controller testbench's bubble cases.
+     - Bench ``flow`` times it; no bench measures the delay.

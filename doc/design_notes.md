@@ -505,6 +505,13 @@ quarter of the CPU time (1.4 against 4.8 minutes). The benches that compare two
 figures from one run (reading, phase, fastslow) see the same integration error on
 both sides, so the 10 ps cap is kept there. The phase bench uses 5 ps.
 
+**Three equal q edges passed as a period.** The reading bench's `counted_edges` fitted a
+line to the q edges and failed only on a slope of at most zero. With NumPy 2.4.6, which
+`make setup` installs on a fresh machine, `np.polyfit` gives three equal edges a slope
+of 6.5e-24 s, so the test of edges that do not advance asked for an array of 5e15
+edges and failed in the clean-clone run of ad53496. The function now fails unless each
+edge in the fitted span comes after the one before.
+
 ## Prescaler
 
 **The retimed copy failed at 3.5 GHz at tt.** The falling-edge TSPC stage evaluates
