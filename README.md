@@ -206,10 +206,12 @@ whole part into `build/layout/`, and `make rules` measures two of the kit's rule
 core and on the whole part with `layout/kit_rules.py`: every N+ area outside a well within
 20 um of a substrate tie (LU.b), and the space beside wide metal lines. `make flow`
 runs the controller through the kit's OpenROAD flow to a routed layout under
-`build/flow/` and prints its violations and slack (about 5 CPU minutes). `make
+`build/flow/` and prints its violations and slack (8.7 CPU minutes as the sign-off
+bench `flow` of ad53496). `make
 signoff` runs the whole sign-off of frecon, and `signoff run signoff/con_core.toml`
-signs off the drawn core alone. The whole `.ci/run` took 41 minutes and 210 CPU
-minutes on 8 cores (the aim is 170, see `signoff/pending`). `make crossings` runs the
+signs off the drawn core alone. The clean-clone `.ci/run` of 01d6b52 took 58 minutes
+and 283 CPU minutes on 8 cores, and that of 842e6cc 41 and 210 on an earlier session's
+machine (the aim is 170, see `signoff/pending`). `make crossings` runs the
 shortest bench of each block on the whole drawn part at the crossings of the
 specification's ranges, among them ss at 1.08 V and 27 C, outside CI. `make yield` runs the phase bench at ss_cold with 300 fixed mismatch seeds
 (`YIELD_SAMPLES`, `YIELD_JOBS`), outside CI, and `meas/yield.py` prints the mean, sigma,
