@@ -6,7 +6,8 @@ worked concrete cases through it and reported only faults they could show. A sec
 reading of the plan added cases R1 to R3, and a review of the macro as built on
 transistors added cases 16 to 21 and the check of the node links (L), and a review
 of the signed-off macro added cases 22 to 26. A review of the temperature step added
-cases 27 to 31, and a review of the tracking step cases 32 to 36. The table keeps
+cases 27 to 31, a review of the tracking step cases 32 to 36, and a reading of the
+controller's constraints and the datasheet against the drawn part case 37. The table keeps
 each failing case, its severity, the fix and the test or run that covers it. Where
 the part that a case concerns is not built yet, the row says so and
 ``signoff/pending`` lists it.

@@ -209,8 +209,8 @@ runs the controller through the kit's OpenROAD flow to a routed layout under
 `build/flow/` and prints its violations and slack (8.7 CPU minutes as the sign-off
 bench `flow` of ad53496). `make
 signoff` runs the whole sign-off of frecon, and `signoff run signoff/con_core.toml`
-signs off the drawn core alone. The clean-clone `.ci/run` of 01d6b52 took 58 minutes
-and 283 CPU minutes on 8 cores, and that of 842e6cc 41 and 210 on an earlier session's
+signs off the drawn core alone. The clean-clone `.ci/run` of 0f41e2a took 54 minutes
+and 272 CPU minutes on 8 cores, and that of 842e6cc 41 and 210 on an earlier session's
 machine (the aim is 170, see `signoff/pending`). `make crossings` runs the
 shortest bench of each block on the whole drawn part at the crossings of the
 specification's ranges, among them ss at 1.08 V and 27 C, outside CI. `make yield` runs the phase bench at ss_cold with 300 fixed mismatch seeds

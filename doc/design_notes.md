@@ -1249,43 +1249,47 @@ steps changed were timed side by side above (phase 794 against 648 s at ss_cold,
 9 minutes less), about 12% of the whole run. The readings are now the largest part, and
 the next lever is the capture rank's 640 transistors (design review, case 35).
 
-The clean-clone `.ci/run` of 01d6b52, on the 8 cores of a later session's machine with
-nothing else running, took 57.6 minutes of wall time and 282.6 CPU minutes (user 280.7,
-system 1.9). Its verdicts were those of 842e6cc's run: 276 tests passed, SIGNOFF PASS for
+The clean-clone `.ci/run` of 0f41e2a, on the 8 cores of this session's machine with
+nothing else running, took 54.4 minutes of wall time and 271.7 CPU minutes (user 269.9,
+system 1.7); that of 01d6b52, on an earlier session's machine, took 57.6 and 282.6. The
+verdicts of both were those of 842e6cc's run: 276 tests passed, SIGNOFF PASS for
 con_core, frecon_analog, hdr and tspc, and SIGNOFF OPEN for frecon with track_temp alone
-open. 6a9edd6 and dd2856c were then run side by side on that machine. The second sets
-the capture words' input delay to 2.0 ns and checks the reading bench's q edges one by
-one. Each clone ran `make all rules` and then `signoff run -j 4` of every configuration
-under `taskset` on 4 cores of its own (`/usr/bin/time -v`). All 25 figures of
-frecon's report were equal in the two runs, and so were all the verdicts. Run-folder
-minutes are counted from the first to the last file written in each folder, summed over
-the bench's folders:
+open. 6a9edd6 and 0f41e2a were then run side by side on this session's machine. The
+second sets the capture words' input delay to 2.0 ns and checks the reading bench's q
+edges one by one; the rest of what it changes is documents. Each clone ran `make all
+rules` and then `signoff run -j 4` of every configuration under `taskset` on 4 cores of
+its own (`/usr/bin/time -v`). All 25 figures of frecon's report were equal in the two
+runs, and so were the verdicts of all its 28 items. Run-folder minutes are counted from
+the first to the last file written in each corner's folder, links not followed, summed
+over the bench's folders:
 
-| bench | 6a9edd6 | dd2856c |
+| bench | 6a9edd6 | 0f41e2a |
 |---|---|---|
-| phase (48 samples) | 55.7 | 56.1 |
-| startup | 43.8 | 43.7 |
-| reading_m3 | 38.6 | 38.5 |
-| reading_m5 | 38.0 | 38.9 |
-| model | 15.3 | 15.6 |
-| track | 9.5 | 9.3 |
-| freq | 9.1 | 9.0 |
-| flow | 8.3 | 8.4 |
-| fastslow | 4.7 | 4.8 |
-| ctrl | 2.9 | 2.8 |
-| supply | 2.4 | 2.5 |
-| standby | 0.8 | 0.9 |
-| mode | 0.8 | 0.7 |
-| startup_enable | 0.5 | 0.6 |
-| signoff run of frecon, CPU | 248.3 | 249.0 |
-| con_core, frecon_analog, hdr and tspc, CPU | 22.9 | 22.7 |
+| phase (48 samples) | 52.9 | 53.9 |
+| startup | 42.9 | 42.8 |
+| reading_m3 | 37.0 | 35.7 |
+| reading_m5 | 37.0 | 36.4 |
+| model | 14.1 | 14.6 |
+| freq | 8.7 | 9.0 |
+| track | 8.6 | 8.3 |
+| flow | 7.4 | 7.3 |
+| fastslow | 4.6 | 4.6 |
+| ctrl | 2.6 | 2.5 |
+| supply | 2.4 | 2.3 |
+| standby | 0.9 | 0.8 |
+| mode | 0.9 | 0.8 |
+| startup_enable | 0.5 | 0.4 |
+| signoff run of frecon, CPU | 237.4 | 236.7 |
+| con_core, frecon_analog, hdr and tspc, CPU | 23.4 | 22.6 |
 
-The readings' folders hold a link to the controller image that `make all` builds. A
-count that follows the link takes the image's time as a folder's first file, and so
-adds the wait before the bench: that count gave 58.6 and 97.5 minutes for reading_m3
-and reading_m5 of dd2856c. The table takes the link's own time. The script that
-counted 842e6cc's table is not in the project, so it is not known whether its readings
-(47.9 and 55.1) carry the same error.
+The same pair on the earlier session's machine (6a9edd6 against dd2856c, which differs
+from 0f41e2a in documents alone) gave 248.3 and 249.0 CPU minutes for frecon. The
+readings' folders hold a link to the controller image that `make all` builds. A count
+that follows the link takes the image's time as a folder's first file, and so adds the
+wait before the bench: on the earlier machine that count gave 58.6 and 97.5 minutes for
+reading_m3 and reading_m5 of dd2856c. The tables here take the link's own time. The
+script that counted 842e6cc's table is not in the project, so it is not known whether
+its readings (47.9 and 55.1) carry the same error.
 
 ## Tracking kit logic
 
